@@ -2,8 +2,9 @@ PUMLA step: +10 dB input steps from 2, 6 and 20 mVpk at a zero crossing
 .include circuit/pumla_channel.spice
 .include bench/fixture.spice
 .param a1=2m
-* The step lands at 30 ms, a whole number of periods, so at a zero crossing of the tone.
-BSRC src 0 v = (time < 30m ? a1 : 3.1623 * a1) * sin(6.283185307e3 * time)
+* The tone fades in over 10 ms from the operating point at the clamp. The step lands at 30 ms, a
+* whole number of periods, so at a zero crossing of the tone.
+BSRC src 0 v = (time < 30m ? a1 * min(time / 10m, 1) : 3.1623 * a1) * sin(6.283185307e3 * time)
 VTE ten 0 0
 VG0 gsel0 0 0
 VG1 gsel1 0 0

@@ -1,4 +1,4 @@
-.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD
+.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD PRE
 
 * BIAS
 XB0 IB_PD IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u ; takes IB_PD, also the gate of the attack switch
@@ -33,7 +33,22 @@ XA3 x1 x1 a3 VSS sg13_lv_nmos w=0.15u l=10u ; narrow and long, so the diode stay
 XA5 a3 x1 VSS VSS sg13_lv_nmos w=0.15u l=10u
 XA4 m x1 a4 VSS sg13_lv_nmos w=0.15u l=10u
 XA6 a4 x1 VSS VSS sg13_lv_nmos w=0.15u l=10u
-XG vc IB_PD m VSS sg13_lv_nmos w=1u l=2u ; one-way: passes only the current that pulls vc down
+
+* CLASS-AB ONE-WAY OUTPUT
+* XG and the PMOS diode XD share a floor current of about 50 pA at balance, set by the vgg stack, so m
+* never floats. When the OTA pushes, XD takes the excess and XG falls to floor^2/I_tail (about 1 pA);
+* when it pulls, XG passes the whole current out of vc. XD's gate on VSS keeps m a V_SG up, where the
+* NMOS mirror XA4 still has its drain voltage.
+XG vc vgg m VSS sg13_lv_nmos w=0.3u l=10u
+XD VSS VSS m m sg13_lv_pmos w=0.5u l=4u
+XGF1 vgg vgg gf VSS sg13_lv_nmos w=0.3u l=10u ; replica of XG
+XGF2 VSS VSS gf gf sg13_lv_pmos w=0.5u l=4u ; replica of XD
+XF1 vgg vpr f1 VDD sg13_lv_pmos w=0.5u l=10u ; floor, a sixth of the release diode
+XF2 f1 vpr f2 VDD sg13_lv_pmos w=0.5u l=10u
+XF3 f2 vpr f3 VDD sg13_lv_pmos w=0.5u l=10u
+XF4 f3 vpr f4 VDD sg13_lv_pmos w=0.5u l=10u
+XF5 f4 vpr f5 VDD sg13_lv_pmos w=0.5u l=10u
+XF6 f5 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 
 * RELEASE
 XR1 vc vpr r1 VDD sg13_lv_pmos w=0.5u l=10u ; 1/11 of the release diode, with the gate tunnelling of the node about 25 pA
@@ -48,6 +63,11 @@ XR9 r8 vpr r9 VDD sg13_lv_pmos w=0.5u l=10u
 XR10 r9 vpr r10 VDD sg13_lv_pmos w=0.5u l=10u
 XR11 r10 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 XC vc VDD cap_cmim w=155u l=155u ; 36 pF
+
+* PRESET
+* While PRE is high vc is pulled to one NMOS threshold below VDD, where iED is well below the
+* idle floor, so the loop starts at its clamp gain and the attack sets the level.
+XPS VDD PRE vc VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * OUTPUT
 XO1 o1 o1 VDD VDD sg13_lv_pmos w=1u l=2u ; copy of the input stack

@@ -2,28 +2,39 @@
 
 * BIAS
 XNB IB_SRV IB_SRV VSS VSS sg13_lv_nmos w=4u l=4u
-XNR VREF IB_SRV VSS VSS sg13_lv_nmos w=4u l=4u
-XPR VREF VREF VDD VDD sg13_lv_pmos w=1u l=4u ; G4 reference, inside the G3 output range at every corner
 XNC VCPS IB_SRV VSS VSS sg13_lv_nmos w=4u l=4u
 XPC VCPS VCPS VDD VDD sg13_lv_pmos w=0.5u l=16u
 XPN VCNS VCPS VDD VDD sg13_lv_pmos w=0.5u l=16u
 XNN VCNS VCNS VSS VSS sg13_lv_nmos w=0.5u l=16u
 
-* G3 INTEGRATOR
-* Each input device sends 1/64 of its current to the output and the rest to VDD, so G3 is near 0.6 nS
-* while its mirror still runs far above the PMOS leakage at ff_hot.
-XG3T S3 IB_SRV VSS VSS sg13_lv_nmos w=1.25u l=16u ; 2.5 nA tail
-XG3P M1 VSNS S3 VSS sg13_lv_nmos w=0.5u l=40u
-XG3Q VDD VSNS S3 VSS sg13_lv_nmos w=31.5u l=40u ; 63 units to the dump
-XG3M VS VCM S3 VSS sg13_lv_nmos w=0.5u l=40u
-XG3N VDD VCM S3 VSS sg13_lv_nmos w=31.5u l=40u
-XG3L M1 M1 VDD VDD sg13_lv_pmos w=0.3u l=20u
-XG3K VS M1 VDD VDD sg13_lv_pmos w=0.3u l=20u
-* C_S returns to VREF, so VS follows VREF through the supply ramp and the bias settling after PRE
-* falls. Returned to VSS, it held VS while VREF climbed with VDD, and G4 drove VOUT into the rail.
-* The XPR diode noise is common to both G4 inputs above the servo crossover.
-XCS VS VREF cap_cmim w=115.5u l=115.5u ; 20 pF
-XSW VS PRE VREF VSS sg13_lv_nmos w=0.3u l=1u ; precharge to zero correction
+* LOW-PASS GATE BIAS
+* NMOS elements are gated one replica V_GS above VCM and PMOS elements one replica V_SG below it.
+* The NMOS replica feeds 3 nA into VCM and the PMOS replica takes 3 nA out of it.
+XRS GRS IB_SRV VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA, a tenth of the XNB diode
+XRP GRS GRS VDD VDD sg13_lv_pmos w=1u l=8u
+XRM GCS GRS VDD VDD sg13_lv_pmos w=1u l=8u
+XRR GCS GCS VCM VSS sg13_lv_nmos w=1u l=2u ; W/L 0.5 at 3 nA
+XRQ GPS GPS VCM VDD sg13_lv_pmos w=1u l=2u
+XRT GPS IB_SRV VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA
+
+* LOW-PASS
+* VS is VOUT through 4 GOhm and C_S, a pole near 2 Hz. The loop is proportional: G4 against Gm2's
+* DC conductance gives a DC loop gain of about 4 at the clamp, and the correction follows I_G at once
+* because G4's tail does. An integrator here had pA currents at its output node, and the channel's
+* operating point did not converge with it. NMOS and PMOS elements alternate, so a large VOUT swing
+* cannot pump VS one way.
+XF1 VSNS GCS F1 VSS sg13_lv_nmos w=0.3u l=30u ; 60 pA each, ten for 4 GOhm
+XF2 F1 GPS F2 VDD sg13_lv_pmos w=0.3u l=30u
+XF3 F2 GCS F3 VSS sg13_lv_nmos w=0.3u l=30u
+XF4 F3 GPS F4 VDD sg13_lv_pmos w=0.3u l=30u
+XF5 F4 GCS F5 VSS sg13_lv_nmos w=0.3u l=30u
+XF6 F5 GPS F6 VDD sg13_lv_pmos w=0.3u l=30u
+XF7 F6 GCS F7 VSS sg13_lv_nmos w=0.3u l=30u
+XF8 F7 GPS F8 VDD sg13_lv_pmos w=0.3u l=30u
+XF9 F8 GCS F9 VSS sg13_lv_nmos w=0.3u l=30u
+XF10 F9 GPS VS VDD sg13_lv_pmos w=0.3u l=30u
+XCS VS VSS cap_cmim w=115.5u l=115.5u ; 20 pF
+XSW VS PRE VCM VSS sg13_lv_nmos w=0.3u l=1u ; precharge to zero correction
 
 * G4 TAIL FROM ISRV
 XSD1 ISRV ISRV VSS VSS sg13_lv_nmos w=4u l=4u
@@ -32,9 +43,9 @@ XT4A S4A ISRV VSS VSS sg13_lv_nmos w=4u l=4u
 XT4B S4B ISRV VSS VSS sg13_lv_nmos w=4u l=4u
 
 * G4 DOUBLET
-XM5A C1 VREF S4A VSS sg13_lv_nmos w=16u l=2u ng=4
+XM5A C1 VCM S4A VSS sg13_lv_nmos w=16u l=2u ng=4
 XM6A C2 VS S4A VSS sg13_lv_nmos w=4u l=2u
-XM5B C1 VREF S4B VSS sg13_lv_nmos w=4u l=2u
+XM5B C1 VCM S4B VSS sg13_lv_nmos w=4u l=2u
 XM6B C2 VS S4B VSS sg13_lv_nmos w=16u l=2u ng=4
 
 * G4 OUTPUT MIRRORS
@@ -50,6 +61,15 @@ XE1O E3 E1 VSS VSS sg13_lv_nmos w=2u l=8u
 XE1K VOUT VCNS E3 VSS sg13_lv_nmos w=4u l=1u
 
 * WIRE LOADS
+XCJ1 F1 VSS cparasitic c=2f
+XCJ2 F2 VSS cparasitic c=2f
+XCJ3 F3 VSS cparasitic c=2f
+XCJ4 F4 VSS cparasitic c=2f
+XCJ5 F5 VSS cparasitic c=2f
+XCJ6 F6 VSS cparasitic c=2f
+XCJ7 F7 VSS cparasitic c=2f
+XCJ8 F8 VSS cparasitic c=2f
+XCJ9 F9 VSS cparasitic c=2f
 XCPV VS VSS cparasitic c=20f
 XCPI ISRV VSS cparasitic c=20f
 

@@ -105,32 +105,44 @@ XCPQ G2P VSS cparasitic c=20f
 XCPM G2N VSS cparasitic c=20f
 
 * GM2 GATE BIAS
-XR2P1 G2P IB_VGA R2P1 VSS sg13_lv_nmos w=0.3u l=150u ; 12 pA each, twelve for a corner below the servo crossover
-XR2P2 R2P1 IB_VGA R2P2 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P3 R2P2 IB_VGA R2P3 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P4 R2P3 IB_VGA R2P4 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P5 R2P4 IB_VGA R2P5 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P6 R2P5 IB_VGA R2P6 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P7 R2P6 IB_VGA R2P7 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P8 R2P7 IB_VGA R2P8 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P9 R2P8 IB_VGA R2P9 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P10 R2P9 IB_VGA R2P10 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P11 R2P10 IB_VGA R2P11 VSS sg13_lv_nmos w=0.3u l=150u
-XR2P12 R2P11 IB_VGA VGB VSS sg13_lv_nmos w=0.3u l=150u
-XR2N1 G2N IB_VGA R2N1 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N2 R2N1 IB_VGA R2N2 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N3 R2N2 IB_VGA R2N3 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N4 R2N3 IB_VGA R2N4 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N5 R2N4 IB_VGA R2N5 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N6 R2N5 IB_VGA R2N6 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N7 R2N6 IB_VGA R2N7 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N8 R2N7 IB_VGA R2N8 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N9 R2N8 IB_VGA R2N9 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N10 R2N9 IB_VGA R2N10 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N11 R2N10 IB_VGA R2N11 VSS sg13_lv_nmos w=0.3u l=150u
-XR2N12 R2N11 IB_VGA VGB VSS sg13_lv_nmos w=0.3u l=150u
-XS2P G2P PRE VGB VSS sg13_lv_nmos w=0.3u l=1u
-XS2N G2N PRE VGB VSS sg13_lv_nmos w=0.3u l=1u
+* Gm2's gates return to VCM and VFB, so Gm2 holds VOUT's DC at VCM with its full transconductance
+* and the servo trims only the offsets. The stacks alternate NMOS elements, gated one replica V_GS
+* above VCM, with PMOS elements gated one replica V_SG below it. A large VOUT swing then turns one
+* kind of element hard on and leaves the other at its own current, so the stack conducts alike both
+* ways. An all-NMOS stack conducted far more on the negative peaks and pumped G2N down.
+* The NMOS replica feeds 3 nA into VCM and the PMOS replica takes 3 nA out of it.
+XMGS GCS NB VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA, a tenth of the NB diode
+XMGR GCS GCS VDD VDD sg13_lv_pmos w=1u l=8u
+XMGD GCD GCS VDD VDD sg13_lv_pmos w=1u l=8u
+XNGR GCD GCD VCM VSS sg13_lv_nmos w=1u l=2u ; W/L 0.5 at 3 nA, same density as the Gm1 replica
+XPGR GPD GPD VCM VDD sg13_lv_pmos w=1u l=2u ; PMOS replica, W/L 0.5 at 3 nA
+XMGP GPD NB VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA
+XR2P1 G2P GCD R2P1 VSS sg13_lv_nmos w=0.3u l=30u ; 60 pA each, corner near 8 Hz; 150 um elements are far beyond quasi-static at VOUT slew rates
+XR2P2 R2P1 GPD R2P2 VDD sg13_lv_pmos w=0.3u l=30u
+XR2P3 R2P2 GCD R2P3 VSS sg13_lv_nmos w=0.3u l=30u
+XR2P4 R2P3 GPD R2P4 VDD sg13_lv_pmos w=0.3u l=30u
+XR2P5 R2P4 GCD R2P5 VSS sg13_lv_nmos w=0.3u l=30u
+XR2P6 R2P5 GPD R2P6 VDD sg13_lv_pmos w=0.3u l=30u
+XR2P7 R2P6 GCD R2P7 VSS sg13_lv_nmos w=0.3u l=30u
+XR2P8 R2P7 GPD R2P8 VDD sg13_lv_pmos w=0.3u l=30u
+XR2P9 R2P8 GCD R2P9 VSS sg13_lv_nmos w=0.3u l=30u
+XR2P10 R2P9 GPD R2P10 VDD sg13_lv_pmos w=0.3u l=30u
+XR2P11 R2P10 GCD R2P11 VSS sg13_lv_nmos w=0.3u l=30u
+XR2P12 R2P11 GPD VCM VDD sg13_lv_pmos w=0.3u l=30u
+XR2N1 G2N GCD R2N1 VSS sg13_lv_nmos w=0.3u l=30u
+XR2N2 R2N1 GPD R2N2 VDD sg13_lv_pmos w=0.3u l=30u
+XR2N3 R2N2 GCD R2N3 VSS sg13_lv_nmos w=0.3u l=30u
+XR2N4 R2N3 GPD R2N4 VDD sg13_lv_pmos w=0.3u l=30u
+XR2N5 R2N4 GCD R2N5 VSS sg13_lv_nmos w=0.3u l=30u
+XR2N6 R2N5 GPD R2N6 VDD sg13_lv_pmos w=0.3u l=30u
+XR2N7 R2N6 GCD R2N7 VSS sg13_lv_nmos w=0.3u l=30u
+XR2N8 R2N7 GPD R2N8 VDD sg13_lv_pmos w=0.3u l=30u
+XR2N9 R2N8 GCD R2N9 VSS sg13_lv_nmos w=0.3u l=30u
+XR2N10 R2N9 GPD R2N10 VDD sg13_lv_pmos w=0.3u l=30u
+XR2N11 R2N10 GCD R2N11 VSS sg13_lv_nmos w=0.3u l=30u
+XR2N12 R2N11 GPD VFB VDD sg13_lv_pmos w=0.3u l=30u
+XS2P G2P PRE VCM VSS sg13_lv_nmos w=0.3u l=1u
+XS2N G2N PRE VFB VSS sg13_lv_nmos w=0.3u l=1u
 
 * GM2 DOUBLET
 XM3A J1 G2P S2A VSS sg13_lv_nmos w=16u l=4u ng=4
@@ -160,5 +172,37 @@ XCPA A1 VSS cparasitic c=10f
 XCPB A2 VSS cparasitic c=10f
 XCPK K1 VSS cparasitic c=10f
 XCPL K2 VSS cparasitic c=10f
+
+* STACK WIRING
+* Each joint between two elements is a short Metal1 jumper. Without its capacitance a joint
+* floats on femtofarads between teraohms and the solver throws it far outside the rails.
+XCJR1N1 R1N1 VSS cparasitic c=2f
+XCJR1N2 R1N2 VSS cparasitic c=2f
+XCJR1N3 R1N3 VSS cparasitic c=2f
+XCJR1P1 R1P1 VSS cparasitic c=2f
+XCJR1P2 R1P2 VSS cparasitic c=2f
+XCJR1P3 R1P3 VSS cparasitic c=2f
+XCJR2N1 R2N1 VSS cparasitic c=2f
+XCJR2N2 R2N2 VSS cparasitic c=2f
+XCJR2N3 R2N3 VSS cparasitic c=2f
+XCJR2N4 R2N4 VSS cparasitic c=2f
+XCJR2N5 R2N5 VSS cparasitic c=2f
+XCJR2N6 R2N6 VSS cparasitic c=2f
+XCJR2N7 R2N7 VSS cparasitic c=2f
+XCJR2N8 R2N8 VSS cparasitic c=2f
+XCJR2N9 R2N9 VSS cparasitic c=2f
+XCJR2N10 R2N10 VSS cparasitic c=2f
+XCJR2N11 R2N11 VSS cparasitic c=2f
+XCJR2P1 R2P1 VSS cparasitic c=2f
+XCJR2P2 R2P2 VSS cparasitic c=2f
+XCJR2P3 R2P3 VSS cparasitic c=2f
+XCJR2P4 R2P4 VSS cparasitic c=2f
+XCJR2P5 R2P5 VSS cparasitic c=2f
+XCJR2P6 R2P6 VSS cparasitic c=2f
+XCJR2P7 R2P7 VSS cparasitic c=2f
+XCJR2P8 R2P8 VSS cparasitic c=2f
+XCJR2P9 R2P9 VSS cparasitic c=2f
+XCJR2P10 R2P10 VSS cparasitic c=2f
+XCJR2P11 R2P11 VSS cparasitic c=2f
 
 .ends vga
