@@ -1,4 +1,4 @@
-.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD PRE
+.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD
 
 * BIAS
 XB0 IB_PD IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u ; takes IB_PD, also the gate of the attack switch
@@ -63,11 +63,6 @@ XR9 r8 vpr r9 VDD sg13_lv_pmos w=0.5u l=10u
 XR10 r9 vpr r10 VDD sg13_lv_pmos w=0.5u l=10u
 XR11 r10 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 XC vc VDD cap_cmim w=155u l=155u ; 36 pF
-
-* PRESET
-* While PRE is high vc is pulled to one NMOS threshold below VDD, where iED is well below the
-* idle floor, so the loop starts at its clamp gain and the attack sets the level.
-XPS VDD PRE vc VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * OUTPUT
 XO1 o1 o1 VDD VDD sg13_lv_pmos w=1u l=2u ; copy of the input stack
