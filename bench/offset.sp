@@ -1,23 +1,36 @@
 PUMLA offset: settled output DC against VCM at the forced 1x and 8x states and at the clamp
 .include circuit/pumla_channel.spice
+.include bench/fixture.spice
 * The operating point is the state reached once every coupling capacitor has settled,
-* which a transient cannot reach at the sub-hertz coupling corners.
-VDD vdd 0 {vdd}
-VON on 0 {vdd}
-VOFF off 0 0
-RS1 0 vin1 10k
-X1 vdd 0 vin1 o1 vcm1 at1 on on off off off off off pumla_channel
-RS2 0 vin2 10k
-X2 vdd 0 vin2 o2 vcm2 at2 on off off off on off off pumla_channel
-RS3 0 vin3 10k
-X3 vdd 0 vin3 o3 vcm3 at3 off off off off off off off pumla_channel
+* which a transient cannot reach at the sub-hertz coupling corners. Each state gets its own.
+.param ten=0 g0=0 g3=0
+VSRC src 0 0
+VTE ten 0 {ten * vdd}
+VG0 gsel0 0 {g0 * vdd}
+VG1 gsel1 0 0
+VG2 gsel2 0 0
+VG3 gsel3 0 {g3 * vdd}
+VA0 asel0 0 0
+VA1 asel1 0 0
+CAT atest 0 2p
 .control
-op
-let offset_1x = (v(o1) - v(vcm1)) * 1e3
-let offset_8x = (v(o2) - v(vcm2)) * 1e3
-let offset_clamp = (v(o3) - v(vcm3)) * 1e3
-echo "vout_offset_mv = $&offset_1x"
-echo "vout_offset_mv = $&offset_8x"
-echo "vout_offset_mv = $&offset_clamp"
+foreach state 1 8 0
+  alterparam ten = 1
+  alterparam g0 = 0
+  alterparam g3 = 0
+  if $state = 1
+    alterparam g0 = 1
+  end
+  if $state = 8
+    alterparam g3 = 1
+  end
+  if $state = 0
+    alterparam ten = 0
+  end
+  reset
+  op
+  let offset = (v(vout) - v(vcm)) * 1e3
+  echo "vout_offset_mv = $&offset"
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by passes that saw only the specification and the plan. A second review of the plan added five cases (S1 to S5). The table carries every finding with its fix and the bench or run that covers it. The status column says what the transistor first cut shows now. Each status names the block bench that gave it (run as `signoff sim signoff/pumla.toml BENCH --corner CORNER`), and every figure is from the schematic. No channel-level row has a figure yet, because the whole channel has no DC operating point (see the failure notes).
+The plan was reviewed before design by passes that saw only the specification and the plan. A second review of the plan added five cases (S1 to S5), and a review of the first transistor cut added C1 to C9, measured on the channel as it landed. The table carries every finding with its fix and the bench or run that covers it. The status column says where each stands now and names the bench that gave its figure (run as `signoff sim signoff/pumla.toml BENCH --corner CORNER`); every figure is from the schematic. Block-bench figures marked first cut were taken before the channel bring-up changed the rectifier, the detector's attack output, Gm2's gate networks and the servo, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -84,19 +84,19 @@ The plan was reviewed before design by passes that saw only the specification an
      - low
      - Gm-C detector with attenuation. Release current at least 20x the node leakage.
      - attack row; release_time row (project)
-     - open: the rectifier is AC-coupled with both inputs alike, but its offset is 11.5 mV at 3 sigma over 30 samples (rect_offset, tt), four times the 3 mV budget; offset cancellation is needed2
+     - built: Gm-C attack on a 36 pF cmim behind a two-device log stack; on the first cut the release was 46 pA against 0.70 pA of hold-node leakage at ff_hot (development check); attack_time_constant is in the pending list
    * - 13
      - Gm1's input-referred offset is about 10 mV at 3 sigma, 0.5 V at 34 dB of gain, beyond the servo range.
      - low
      - Servo range at least 4 sigma at every gain.
      - output_offset row (project, 30 samples)
-     - open: the rectifier is AC-coupled with both inputs alike, but its offset is 11.5 mV at 3 sigma over 30 samples (rect_offset, tt), four times the 3 mV budget; offset cancellation is needed3
+     - open: the servo is proportional now and leaves about a fifth of the uncorrected offset at the clamp; the output_offset row over 30 samples carries it
    * - 14
      - The kit's lv PMOS flicker coefficient is about three times NMOS.
      - low
      - Input device type chosen by the noise budget.
      - input_noise row
-     - open: the rectifier is AC-coupled with both inputs alike, but its offset is 11.5 mV at 3 sigma over 30 samples (rect_offset, tt), four times the 3 mV budget; offset cancellation is needed4
+     - open: NMOS inputs were chosen; input_noise is in the pending list (52 uVrms in the first-cut vga_noise bench at tt)
    * - S1
      - At 100 mVpk, I_G is one unit and G4's bias is I_G/10. Gm2's offset current, about 2.5 nA sigma, is not counted, so G4 saturates near 2 sigma and VOUT runs to a rail.
      - high
@@ -126,4 +126,58 @@ The plan was reviewed before design by passes that saw only the specification an
      - medium
      - The servo margin is printed at the clamp and at forced 1x. Gm2's coupling corner lies below the servo's lowest unity-gain frequency.
      - servo_margin row (two values a corner)
-     - open: the margin is printed at the clamp and at 1x, 62.6 and 79.1 deg at tt (vga_stab); Gm2's coupling corner is 4 to 9 Hz, not below the servo's lowest crossover
+     - changed: Gm2 now holds VOUT's DC, so below its corner the servo sees a lower load and the pole-zero pair gives phase lead, not a second integrator; the servo_margin row at the clamp and at 1x carries it
+   * - C1
+     - The 1 mVpk channel record stopped at 2.64 ms as the rectified current passed zero: the class-B split node and the attack node slewed nearly rail to rail on device capacitance.
+     - high
+     - Class-AB split in the rectifier, a floor current at the attack output, a preset of the hold node.
+     - law and step benches at tt run whole records
+     - split and floor fixed (failure notes det-rect-class-b-zero-crossing, det-pd-attack-node-slew); the law bench runs every level whole at tt; the preset is not built (det-pd-preset)
+   * - C2
+     - VOUT sat 200 mV below VCM for 8 ms and the servo's hold node did not move.
+     - high
+     - VOUT within 40 mV of VCM within 10 ms of PRE's fall, at every corner with mismatch.
+     - output_offset row; channel_startup bench
+     - changed: Gm2 holds VOUT's DC and the servo is proportional (vga-servo-operating-point); the rows are in the pending list
+   * - C3
+     - The detector read VOUT's DC drift as level and the gain fell while the tone was 30 mVpk.
+     - high
+     - C2 first.
+     - law_error and output_change rows
+     - fixed at tt: with the complementary stacks VOUT's DC moves -13 to -28 mV from 10 to 100 mVpk, and law_error is 0.19 dB at tt (law bench)
+   * - C4
+     - The DC operating point failed in every channel bench and ngspice fell back to a transient point.
+     - high
+     - Every node has a DC path; small-signal benches start from a converged point.
+     - logs of the noise, stability, gainsteps and offset benches
+     - fixed at tt and ff_hot (channel-operating-point); open at ss_cold, where the whole channel still falls back
+   * - C5
+     - Block benches carried a 10 MOhm and 1 TH aid, so blocks passed alone while the channel had no DC state.
+     - medium
+     - A block figure standing for a channel row comes from a bench without the aid, or says that it has one.
+     - the block notes
+     - done in the notes: the vga note says that its block figures carry the aid and stand for no channel row; the README gives channel figures only
+   * - C6
+     - Input noise 52 uVrms in the VGA block bench against 30.
+     - medium
+     - At the cause: mirror area and gm/ID, degeneration, A1.
+     - input_noise row; dr stretch row
+     - open, not worked on yet
+   * - C7
+     - The clamp gain was 2.2 dB short, so 1 mVpk was clamp-limited.
+     - medium
+     - Clamp gain at least 1 dB above the 1 mVpk need at every corner.
+     - law_error row; vga_gain block bench
+     - open, not worked on yet; at tt the 1 mVpk point sits on the fitted law (law_error 0.19 dB)
+   * - C8
+     - Rectifier offset 11.5 mV at 3 sigma against 3 mV.
+     - medium
+     - Area or offset cancellation.
+     - rect_offset over 30 samples; law bench over mismatch
+     - open, not worked on yet
+   * - C9
+     - CI took 44 min, most of it in failing offset samples.
+     - low
+     - Mismatch rows on short benches; CI within 30 min.
+     - CI wall time in its log
+     - open; the wall time of the last CI run is in the README

@@ -4,13 +4,13 @@ The detector turns VOUT into iED, a current that follows the peak of the output 
 
 ## Rectifier
 
-Both inputs of G_ED are coupled alike. VOUT reaches gate ga through a 0.43 pF cmim and VCM reaches gb through an equal one. Each gate has a 1.94 pF cmim to VSS, so together with the gate capacitance VOUT is attenuated about 6 times before the pair. That attenuation is what keeps the mean rectified current within 1 dB of linear at 250 mVpk. Each gate is biased from the IB_RECT diode voltage through a stack of four PMOS pseudo-resistor elements in alternating sense. A minimum-length NMOS switch per gate, driven by PRE, shorts the gate to that bias while PRE is high. When PRE is low its gate sits 0.19 to 0.31 V below its source, and a short lv NMOS has the higher threshold in this kit, so the off switch adds little to the pseudo-resistor conductance.
+Both inputs of G_ED are coupled alike. VOUT reaches gate ga through a 0.43 pF cmim and VCM reaches gb through an equal one. Each gate has a 1.94 pF cmim to VSS, so together with the gate capacitance VOUT is attenuated about 6 times before the pair. That attenuation is what keeps the mean rectified current within 1 dB of linear at 250 mVpk. IB_RECT runs through a replica NMOS (W/L 5) and then through the gate-bias diode, whose top is vgb. Each gate returns to vgb through four long NMOS elements (0.3/150 um) whose gate is the IB_RECT port, so each element passes about 12 pA at zero bias, as in the VGA. A minimum-length NMOS switch per gate, driven by PRE, shorts the gate to vgb while PRE is high. Diode-connected PMOS elements on floating wells were used first and left the gates without a DC solution (failure note det-rect-floating-wells).
 
 G_ED is a five-transistor OTA with a 10u/10u NMOS pair, a 45 nA tail (1.5 x IB_RECT) and a PMOS load mirror. NMOS input devices were chosen because their gate tunnelling current at V_GS near zero is a few percent of the PMOS figure. Two NMOS cascodes with their gates on VCM hold both pair drains at the same voltage, about 0.2 V above the gates. This removes the systematic offset of a plain five-transistor OTA and keeps the gate-drain tunnelling current low (see the failure note on unequal pair drains).
 
-The class-B split follows the Zhak, Baker and Sarpeshkar envelope detector (IEEE JSSC 38(10), 2003). A small PMOS-input amplifier holds the OTA output mr at the voltage of the load diode na and drives the common gate gr of two followers. Current that G_ED pushes into mr leaves through the PMOS XFP into an NMOS diode, and current that G_ED pulls out of mr comes through the NMOS XFN from a PMOS diode. Both halves are mirrored to NMOS outputs on IRECT, the second half through one extra PMOS to NMOS step. XFP has its body on VDD and XFN is narrow so that the two never conduct together at ff_hot.
+The split follows the Zhak, Baker and Sarpeshkar envelope detector (IEEE JSSC 38(10), 2003), made class AB. A small PMOS-input amplifier holds the OTA output mr at the voltage of the load diode na. Its output branch runs through a floating pair of diodes, XDN and XDP, whose ends gn and gp drive the NMOS follower XFN and the PMOS follower XFP. The diodes are 20 and 10 times the followers and carry about 5 nA, so each follower keeps about 0.35 nA at zero signal. Current that G_ED pushes into mr leaves through XFP into an NMOS diode, and current that G_ED pulls out of mr comes through XFN from a PMOS diode. Both halves are mirrored to NMOS outputs on IRECT, the second half through one extra PMOS to NMOS step. The sum of the halves is close to sqrt(i^2 + 4 Is^2), so the idle floor is 0.66 nA at tt (operating point of the rectifier with ideal bias sources, development deck, schematic) and the halves hand over without a dead zone. The class-B split it replaces stalled the channel transient at every zero crossing (failure note det-rect-class-b-zero-crossing).
 
-IRECT is a sunk current: conventional current flows from the peak detector into the rectifier, and its value is G_ED |vout - vcm| plus an idle floor. The IRECT node sits at the peak detector's log voltage, 0.3 to 1.1 V.
+IRECT is a sunk current: conventional current flows from the peak detector into the rectifier, and its value is G_ED |vout - vcm| with the idle floor folded in. The IRECT node sits at the peak detector's log voltage, 0.3 to 1.1 V.
 
 ## Peak detector
 
@@ -18,7 +18,7 @@ The input stack XS1/XS2 is two diode-connected PMOS devices in series from VDD, 
 
 The hold node vc has a 36 pF cmim to VDD and drives an identical stack XO1/XO2, whose current is mirrored by NMOS stacks of 0.3u/20u to IED and IEDMON, each output its own instance. When vc equals the input stack voltage, iED equals i_rect.
 
-- Attack. A PMOS-input OTA (1.5 to 2.8 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, whose gate is the IB_PD diode. XG conducts when the OTA pulls m down, which lowers vc and raises iED, and it is cut off with about -0.8 V on its gate when the OTA pushes m up. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C.
+- Attack. A PMOS-input OTA (1.5 to 2.8 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, and a PMOS diode XD with its gate on VSS takes the current when the OTA pushes. XG's gate vgg comes from a replica pair fed with about 50 pA from the release bias, so XG and XD share that floor current at balance and m never floats. When the OTA pushes, XG's current falls to floor^2/I_tail, about 1 pA; when it pulls, XG passes the whole current and lowers vc, which raises iED. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C. A one-way device alone let m run rail to rail and stalled the channel transient (failure note det-pd-attack-node-slew).
 - Release. A PMOS current of about 25 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps, each made of one device width (0.5 um fingers and series stacks) so that the ratio does not move with the narrow-width threshold shift.
 
 Between attacks vc drops by only T/2 / tau_r in log terms per half period, so the ripple of iED is below 1 % peak-to-peak at 1 kHz. At tt the settled iED is about 0.97 of the peak of the rectified current, because the attack only acts near each peak.
@@ -37,6 +37,8 @@ Between attacks vc drops by only T/2 / tau_r in log terms per half period, so th
 | IEDMON | peak detector | NMOS drain, equal copy of iED (2 % low at 0.6 V against IED at 0.8 V) |
 
 ## Operating point
+
+The table below and the block-bench table after it were made on the first cut, before the class-AB split, the gate-biased rectifier elements and the attack floor current. They were not run again on the present cells; the channel figures are in the README.
 
 At rest with the bias currents of the benches (30 nA x T/300 K x 260 ohm/R_sheet, which follows the reference's UT/R), schematic:
 

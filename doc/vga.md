@@ -39,30 +39,37 @@ as well (see Open items). In the channel power-up transient the servo brings VOU
 ### Gate bias and pseudo-resistors
 
 IB_VGA runs through a replica NMOS (W/L 5) and then through a two-diode stack whose top is the gate
-bias VGB. The port node IB_VGA therefore sits one replica V_GS above VGB. Every pseudo-resistor
-element is a long NMOS (0.3/150 um) whose gate is IB_VGA, so its zero-bias conductance is set by its
-W/L ratio to the replica instead of by leakage. Gm1 has four elements per gate and Gm2 twelve, to keep Gm2's coupling corner below the servo crossover. NMOS
-precharge switches driven by PRE tie each floating gate to VGB; with PRE low their V_GS is about
--0.4 V.
+bias VGB. The port node IB_VGA therefore sits one replica V_GS above VGB. Each Gm1 gate returns to
+VGB through four long NMOS elements (0.3/150 um) whose gate is IB_VGA, so the zero-bias conductance
+is set by the W/L ratio to the replica instead of by leakage. NMOS precharge switches driven by PRE
+tie each Gm1 gate to VGB; with PRE low their V_GS is about -0.4 V.
+
+Gm2's gates return to VCM (G2P) and to VFB, that is VOUT (G2N), so at DC Gm2 sees VOUT - VCM with
+its whole transconductance, about five times its attenuated value at audio, and it holds VOUT's DC
+at VCM by itself. Each Gm2 stack has twelve elements of 0.3/30 um that alternate NMOS, gated one
+replica V_GS above VCM (GCD), and PMOS, gated one replica V_SG below VCM (GPD). The two 3 nA
+replicas sit on VCM, one feeding it and one draining it, so VCM does not move. On a large VOUT
+swing one kind of element turns hard on and the other limits the current at its own value, so the
+stack does not pump G2N. The corner is near 8 Hz. PRE ties G2P to VCM and G2N to VFB.
+
+The Gm2 gates were first AC-coupled on both sides with 150 um elements to VGB. The channel then had
+no DC operating point, and the long elements were far from quasi-static at VOUT's slew rate (failure
+notes vga-servo-operating-point and vga-pseudo-resistor-pumping).
 
 ### Servo
 
-- G3 is a five-transistor OTA with an NMOS pair (VSNS against VCM) and a PMOS mirror. Each input
-  device sends part of its current to the output and the rest to VDD. By width the output share is
-  1/64, but the 0.5 um output devices carry much less than their share (narrow-width threshold
-  shift): at tt the tail is 4.2 nA and the largest output current 6.6 pA, about 1/620. G3 charges
-  C_S = 20 pF at node VS, so VS slews at about 0.33 mV/ms.
-- C_S returns to VREF, not to VSS. VREF sits one PMOS diode below VDD, and PRE falls while VDD is
-  still ramping, so a ground-referred C_S left VS behind VREF and G4 drove VOUT into the rail. With
-  C_S on VREF, VS follows VREF through the ramp, and the XPR diode noise is common to both G4
-  inputs above the servo crossover.
-- G4 is a doublet like Gm1, with VS against the reference VREF (VDD minus a PMOS diode, inside the
-  G3 output range at every corner), and cascoded outputs into VOUT. Its tails are mirrored from
-  ISRV, so its range and its transconductance follow I_G.
-- PRE holds VS at VREF (zero correction) while the reference starts.
-- Both stages keep the right sign over the whole range, so the loop cannot latch at a rail. A DC
-  sweep at tt gives the G3 output in the correcting direction for VSNS from 0.1 to 1.15 V, and the
-  G4 output in the correcting direction for VS from 0.45 V to VDD with VOUT at 0.1, 0.5 and 1.1 V.
+- The servo is proportional. VSNS (VOUT at the top level) reaches VS through ten alternating
+  elements like Gm2's, about 4 GOhm, onto C_S = 20 pF to VSS, a pole near 2 Hz. The element gates
+  come from the servo's own pair of replicas on VCM, fed from IB_SRV.
+- G4 is a doublet like Gm1, with VS against VCM, and cascoded outputs into VOUT. Its tails are
+  mirrored from ISRV, so its transconductance follows I_G, and the correction scales with the gain
+  at once when the attack moves it.
+- Against Gm2's DC conductance the loop gain is about 4 at the clamp and below 1 at one unit, where
+  Gm1's offset current is small. The crossover is the pole times that gain, about 40 Hz at the
+  clamp.
+- PRE holds VS at VCM (zero correction) while the reference starts.
+- The integrator G3 of the first cut ran its output at about 6 pA and left the channel without an
+  operating point (failure note vga-servo-operating-point).
 
 ## Ports
 
@@ -101,6 +108,11 @@ clamp). Without them the vga draws about 4.5 uA at the clamp. At ss_cold VGB is 
 IB_VGA port 0.74 V.
 
 ## Block-bench figures (schematic)
+
+The operating-point table above and this table were made on the first cut, with Gm2 AC-coupled on
+both gates and the integrating servo. They were not run again on the present cells. The vga block
+benches still carry the 10 MOhm and 1 TH aid from VOUT to VCM, so none of these figures stands for a
+channel row; the channel figures are in the README.
 
 Each figure comes from `signoff sim /tmp/dev_vga/dev_vga.toml BENCH --corner CORNER`, run from the
 repository root; the configuration lists the cells vga and servo and the five benches below. "fails"
@@ -148,6 +160,9 @@ again.
 
 ## Channel power-up (schematic)
 
+This section was made on the first cut with the integrating servo and C_S on VREF; it was not run
+again on the present cells.
+
 The whole channel was ramped from 0 to its supply in 10 ms with a 10 mVpk, 1 kHz tone from
 10 kOhm, 1 pF on VOUT and 2 pF on ATEST, 80 ms of transient with method=trap (gear stops at PRE's
 fall with "timestep too small"). The deck lives in the working folder, not in bench/. The table
@@ -172,6 +187,11 @@ by about 1.4 mV/ms, so it would reach 40 mV near 150 ms if the trend holds. That
 
 ## Departures from the plan
 
+- Gm2's gate networks return to VCM and VOUT, so Gm2 holds VOUT's DC, and the servo is a
+  proportional low-pass into G4 instead of an integrator G3. The plan's servo integrates; the
+  proportional loop trades a residual of about a fifth of the uncorrected offset at the clamp for
+  an operating point that the solver finds and a correction that does not lag the gain.
+
 - Both transconductors are multi-tanh doublets instead of plain attenuated pairs, for the
   noise-linearity trade described above.
 - The pseudo-resistors are replica-biased NMOS elements, not off-connected devices, and the input
@@ -183,31 +203,17 @@ by about 1.4 mV/ms, so it would reach 40 mV near 150 ms if the trend holds. That
 
 ## Open items
 
-- ss_cold: the closed loop (vga with servo) does not converge in .op at most gain states, although a
-  2 s transient of the servo alone settles at VOUT = 0.4975 V. The vga alone converges, so vga_gm2
-  runs at ss_cold. The failure notes give the cause and what was tried.
-- Gain law: 8x is 0.36 dB short at tt and 1.25 dB short at ff_hot, and the clamp 2.2 dB short at
-  tt. Causes are the output conductance of Gm1 (11 nS at the clamp against Gm2's 134 nS), the
-  doublet's moderate inversion at the clamp, and at ff_hot the IG diodes running near the leakage
-  floor at 1x.
-- Noise is 52 uVrms at tt. At 1 kHz the largest output contributors are the flicker of the PMOS
-  output mirrors (XP1D, XP1O, XP2D, XP2O), then the NMOS flip mirror, the servo's VREF diode (XPR)
-  through G4, the tails and the pseudo-resistors. Larger mirror devices, a filtered VREF and a lower
-  pseudo-resistor corner are the next steps.
-- Gm1 alone reaches only -43.2 dBc HD3 at ss_cold, where UT is smallest. A1 was raised to 0.43 for
-  noise; a lower A1 with A2 lowered in step would trade some noise for this row.
-- The servo margins hold at tt and ff_hot with little room: the crossover at the clamp is 48.6 Hz
-  at ff_hot (limit 50 Hz) and the margin at one unit is 62.6 degrees at tt. Gm2's coupling corner
-  (4 to 9 Hz) is far above the plan's 0.5 Hz, which forces the servo crossover at one unit up.
-- The IG node reaches 0.67 V at the clamp at ss_cold, above the 0.65 V the test mux allows, and the
-  IB_VGA port sits at 0.74 V at ss_cold, just above the VDD - 0.35 V that the bias block allows.
-- The block benches carry an operating-point aid (10 MOhm from VOUT to VCM behind 1 TH), which is
-  open at every frequency they measure. The channel has no such aid, and its `.op` still falls back
-  to the transient operating point at tt. The failure note on the channel operating point shows that
-  this is not the servo's DC gain. The channel fails the same way with VOUT held and the servo
-  removed.
-- Power-up settling takes 60 to 70 ms after PRE falls because G3 slews VS at about 0.34 mV/ms. A G3
-  with a wider input range (the same small-signal gm with more output current) or a way to start
-  VOUT at VCM that does not load the VCM node would shorten it.
-- The noise figure was not run again after C_S moved to VREF, which should remove the XPR term
-  above the servo crossover.
+- ss_cold: the whole channel's `.op` still falls back to the transient operating point, although
+  the VGA with the servo, the controller and the test mux converges there (development deck).
+- Gain law, first cut (vga_gain, not run again): 8x was 0.36 dB short at tt and 1.25 dB short at
+  ff_hot, and the clamp 2.2 dB short at tt. Causes are the output conductance of Gm1, the doublet's
+  moderate inversion at the clamp, and at ff_hot the IG diodes running near the leakage floor at 1x.
+- Noise, first cut: 52 uVrms at tt, dominated at 1 kHz by the flicker of the PMOS output mirrors
+  (XP1D, XP1O, XP2D, XP2O), then the NMOS flip mirror, the tails and the pseudo-resistors.
+- Gm1 alone reached only -43.2 dBc HD3 at ss_cold, where UT is smallest (first cut).
+- The residual output offset of the proportional servo with mismatch has not been measured; the
+  output_offset row over 30 samples carries it.
+- The IG node reached 0.67 V at the clamp at ss_cold in the first cut, above the 0.65 V the test mux
+  allows, and the IB_VGA port 0.74 V, just above the VDD - 0.35 V that the bias block allows.
+- The block benches still carry the 10 MOhm and 1 TH aid from VOUT to VCM. Now that Gm2 holds the
+  DC, they should lose it.

@@ -12,3 +12,7 @@ What was tried (one-channel deck `.op`, tt, schematic):
 Cause, as far as found: the detector path first (see the last point above). Several nodes are held only by high-gain loops or by nA currents with no DC path. The servo integrator has no DC load, so its loop gain is about 1e9 (see the servo note). The controller's reference node is set by a loop through its replica chain, and the detector's class-B mirrors float at zero current.
 
 Fix: open. An ideal 2 to 50 GOhm leak on the servo's hold node made no difference, so the servo's DC gain is not the cause. Node hints on VOUT, VCM, VB, IAGCREF, IGV and the bias core, taken from the converged block pairs, did not help either (one-channel deck, tt). Adding the rectifier and peak detector to the converged bias, controller and mux group breaks it. The bias with only the rectifier and peak detector (IED into a PMOS diode like the controller's, VOUT held at 0.5 V) also fails at tt. The detector path is therefore the first blocker. At zero signal its class-B mirror stacks carry no current and its hold node has no defined state, so the next change is a small standing current in the class-B halves and a defined no-signal state for the hold node. VCM also needs a second look, because its load includes the bias block's own supply detector. Until then every channel row stands in the pending list with this reason.
+
+## Resolution at tt and ff_hot
+
+The split was taken further in the channel bring-up, and three causes were found and fixed, each in its own note: the rectifier's floating wells (det-rect-floating-wells), the class-B split with no current at zero signal (det-rect-class-b-zero-crossing), and VOUT's DC set only through the servo integrator (vga-servo-operating-point). The channel `.op` then converges at tt after dynamic gmin stepping and at ff_hot directly, with no transient fallback. At ss_cold it still fails gmin and source stepping. The bias with the detector, the VGA with the servo, and the VGA with the controller and the test mux each converge at ss_cold; the whole channel does not, and that stays open.

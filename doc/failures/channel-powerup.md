@@ -7,3 +7,7 @@ A power-up transient of the whole channel (VDD from 0 to 1.2 V in 10 us or 10 ms
 - With that aid as a diagnostic only, the gain at 1 mVpk still falls for 30 ms after start. The peak detector's hold node has no precharge, so power-up leaves it reading a large iED, and the 100 ms release holds the gain down.
 
 Fix: open. The servo must hold VOUT at VCM on its own. The peak detector needs a PRE input that sets its hold node to the no-signal state, which is a port change on that block and on the channel top.
+
+## Status after the channel bring-up
+
+Gm2 now holds VOUT's DC and the servo is proportional, so VOUT no longer depends on a slow integrator after PRE falls. The detector still has no preset (det-pd-preset). The power-up bench has not been run on the new circuit in this note; its figures stand in the pending list.

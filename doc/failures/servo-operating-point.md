@@ -46,3 +46,7 @@ transient and not in `.op`.
   split by their owners.
 - Within the vga and servo the trigger looks numerical, not a missing DC path: the set converges
   when only the servo's VCM comes from an ideal source.
+
+## Resolution
+
+The integrator was replaced by a proportional low-pass and Gm2 now holds VOUT's DC (vga-servo-operating-point).
