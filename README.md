@@ -27,31 +27,33 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one a file. The ch
 
 ## Results
 
-Figures from the last whole `signoff run signoff/pumla.toml` (CI run of 2026-12-22 on a clean clone). Every figure is from the schematic; no layout is extracted yet. "no value" means the bench ran but its simulation stopped before the figure (see `signoff/pending` for the reason of each).
+Figures from the whole `signoff run signoff/pumla.toml` in the work tree at commit b8a5515 (2026-12-23, 30.5 min wall on 8 cores). Every figure is from the schematic; no layout is extracted yet, so the rows that the specification judges extracted (THD, noise) are schematic figures here. "fallback" means that ngspice found no DC operating point and fell back to a transient one, so the figure is not a valid result.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| law_exponent_typ | 0.22 to 0.28 | no value | | | pending |
-| law_error | at most 1 dB | no value | no value | no value | pending |
-| output_change | 8 to 12 dB | no value | no value | no value | pending |
-| step_ratio_spread | at most 1 dB | no value | no value | no value | pending |
-| step_dip | at most 1 dB | no value | no value | no value | pending |
-| attack_time_constant | 1 to 5 ms | no value | no value | 5.30 ms | pending |
-| thd_100mv (extracted) | at most -40 dBc | no value | no value | no value | pending |
-| input_noise (extracted) | at most 30 uVrms | 43.9 | unsettled point | 54.8 | pending |
-| gain_step_6db, 12db, 18db | within 1 dB, 3 sigma of 30 samples | no value at ss_cold in 7 of 90 runs | | | pending |
-| supply_current | at most 12 uA | no value | | | pending |
-| vga_feedback_margin | at least 60 deg | no value | no value | no value | pending |
-| controller_feedback_margin | at least 60 deg | no value | no value | no value | pending |
-| servo_margin | at least 60 deg | no value | no value | no value | pending |
+| law_exponent_typ | 0.22 to 0.28 | 0.258 | | | met |
+| law_error | at most 1 dB | 0.19 | fallback, past time limit | 0.17 | pending |
+| output_change | 8 to 12 dB | 10.44 | fallback, past time limit | 13.18 | pending |
+| step_ratio_spread | at most 1 dB | 0.017 | fallback, past time limit | 0.55 | pending |
+| step_dip | at most 1 dB | 0.020 | fallback, past time limit | 0.007 | pending |
+| attack_time_constant | 1 to 5 ms | 3.73 | 4.18 | 6.24 | pending |
+| thd_100mv (extracted) | at most -40 dBc | -39.3 | fallback | -18.1 | pending |
+| input_noise (extracted) | at most 30 uVrms | 91 | fallback | 158 | pending |
+| gain_step_6db, 3 sigma of 30 | 5 to 7 dB | 5.53 to 6.28 (29 samples), one fallback | fallback | 5.14 to 5.78 | pending |
+| gain_step_12db, 3 sigma of 30 | 11 to 13 dB | 11.51 to 12.15 (29 samples), one fallback | fallback | 10.59 to 11.61 | pending |
+| gain_step_18db, 3 sigma of 30 | 17 to 19 dB | 17.42 to 18.04 (29 samples), one fallback | fallback | 15.78 to 17.68 | pending |
+| supply_current | at most 12 uA | 5.46 | | | met |
+| vga_feedback_margin | at least 60 deg | 90.1, 87.3 | run void | run void | pending |
+| controller_feedback_margin | at least 60 deg | 90.2, 90.1, 90.7 | run void | no crossover at 3 nA | pending |
+| servo_margin | at least 60 deg | 129.5, 148.9 | fallback | run void | pending |
 | reference_startup | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
-| release_time (project) | 50 to 200 ms | no value | no value | no value | pending |
-| output_offset (project) | within 40 mV, 30 samples | no value | | | pending |
+| release_time (project) | 50 to 200 ms | 49.4 | time-step fault | 55.2 | pending |
+| output_offset (project), 30 samples | within 40 mV | 88 of 90 within 15 mV, two fallbacks | | | pending |
 | model_agreement, sequencer rows | | not built | | | pending |
 
-The verdict of that run is SIGNOFF OPEN: everything that failed stands in the pending list. Only SIGNOFF PASS is signed off.
+Margins are given for the clamp and the forced 1x state (VGA and servo) and for iED of 3, 10 and 30 nA (controller). "run void" means that another loop's measure failed in the same deck run, so signoff takes no figure from it. The verdict of the run is SIGNOFF OPEN: everything that failed stands in the pending list. Only SIGNOFF PASS is signed off.
 
-The blocks work on their own at every corner in their block benches (`make blocks`, schematic). The whole channel does not yet compress a tone: it has no DC operating point, and its transient stops with a time-step fault (`doc/failures/channel-operating-point.md`, `doc/failures/channel-powerup.md`). The block figures, with the command that made each, are in the block notes in `doc/`.
+The channel compresses a 1 kHz tone at tt in its own deck (`make law`): 1, 2, 5, 10, 20, 50 and 100 mVpk give 27.0, 33.2, 42.5, 50.7, 60.1, 75.1 and 89.9 mVpk at VOUT. It has a DC operating point at tt and ff_hot, and its records run whole there. At ss_cold the whole channel still has no DC operating point, although its parts converge there. The power-up deck does not settle yet. The failure notes in `doc/failures/` give the causes and the fixes.
 
 ## Use
 
@@ -71,4 +73,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Open items
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. The not-yet-built parts are the VGA core layout with its DRC, LVS and extraction, the real-number SystemVerilog model and its agreement bench, the test-mode sequencer with its bench, reset test and flow, the sequence bench in ngspice, and the planted faults.
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. The not-yet-built parts are the VGA core layout with its DRC, LVS and extraction (and its kind-analog configuration `signoff/vga.toml`, whose one row waits for it), the real-number SystemVerilog model and its agreement bench, the test-mode sequencer with its bench, reset test and flow, the sequence bench in ngspice, the detector preset and the planted faults.

@@ -1,22 +1,22 @@
 # Bench run times
 
-Each ngspice run is single-threaded, so its wall time is close to its CPU time. The figures below are the time from a run's deck being written to its log being closed, at tt, in the CI run of 2026-12-22 on a clean clone (`bash .ci/run`, 8 cores, schematic). For gainsteps and offset the time is that of one mismatch sample.
+Each ngspice run is single-threaded, so its wall time is close to its CPU time when the cores are not oversubscribed. The figures below are the time from a run's deck being written to its log being last written, in the whole `signoff run signoff/pumla.toml` at commit b8a5515 in the work tree (8 cores, schematic). During that run one more ngspice run (the power-up deck) shared the cores, so the times are a little long. For gainsteps and offset the time is the median of one mismatch sample.
 
-Most channel benches stop early on the time-step fault or the failed operating point described in the failure notes. Their times are therefore those of a failing run, not of a finished record.
+| bench | tt (s) | ss_cold (s) | ff_hot (s) | note |
+|---|---|---|---|---|
+| law | 365 | killed at 1800 | 331 | ss_cold runs from a transient fallback point |
+| step | 284 | killed at 1800 | 254 | ss_cold runs from a transient fallback point |
+| thd | 92 | 437 | 87 | |
+| noise | 15 | 22 | 14 | |
+| dr | 329 | 1229 | 301 | its post stops: THD at the smallest level is above -40 dBc |
+| attack | 210 | 180 | 66 | |
+| supply | 35 | | | tt only |
+| stability | 49 | 62 | 42 | seven operating points, one circuit each |
+| startup (reference) | 5 | 4 | 5 | |
+| release | 71 | 2 | 57 | ss_cold stops with a time-step fault |
+| gainsteps (one sample) | 49 | 91 | 38 | four operating points |
+| offset (one sample) | 28 | | | tt only; three operating points |
 
-| bench | seconds at tt | how the run ended |
-|---|---|---|
-| law | 110 | transient stopped near 2.6 ms |
-| step | 60 | transient stopped near 2.6 ms |
-| thd | 74 | transient stopped near 5 ms |
-| noise | 14 | finished, from ngspice's transient fallback operating point |
-| dr | 53 | operating point failed |
-| attack | 25 | transient stopped near 2.6 ms |
-| gainsteps (one sample) | 61 | finished at tt |
-| supply | 24 | transient stopped near 2.6 ms |
-| stability | 46 | operating point failed |
-| startup (reference) | 4 | finished |
-| release | 4 | transient stopped near 2.6 ms |
-| offset (one sample) | 373 | operating point failed |
+The whole run took 30.5 min of wall time and 219 CPU min. The ss_cold law and step runs, which signoff stops at its 30-minute limit, set the wall time; everything else had finished after about 28 min. A finished channel transient at tt costs about 1.2 s of CPU per millisecond of a 1 kHz record with trtol = 1.
 
-The whole CI run took 2630 s (44 min) of wall time. The failing operating points of the offset row's 30 mismatch samples take most of it. A finished channel transient costs about 17 ms of CPU per time point with the seven blocks (about 430 PSP devices), some 1.7 s per millisecond of a 1 kHz record at tt (development run of a 25 ms power-up).
+The channel power-up deck (`signoff sim signoff/pumla.toml channel_startup --corner tt`, two channels, 90 ms) took about 24 min; no row uses it, so CI does not run it.

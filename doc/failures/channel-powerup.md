@@ -11,3 +11,7 @@ Fix: open. The servo must hold VOUT at VCM on its own. The peak detector needs a
 ## Status after the channel bring-up
 
 Gm2 now holds VOUT's DC and the servo is proportional, so VOUT no longer depends on a slow integrator after PRE falls. The detector still has no preset (det-pd-preset). The power-up bench has not been run on the new circuit in this note; its figures stand in the pending list.
+
+## Run on the present cells
+
+`signoff sim signoff/pumla.toml channel_startup --corner tt` (schematic, 1 mVpk, 90 ms) printed channel_settle_fast_ms = 71 and channel_settle_slow_ms = 75, and neither figure is a settled channel. After the 10 us ramp VOUT sits at 1.14 V with about 1 mV of tone for the whole record: the channel latches at the upper rail. After the 10 ms ramp VOUT's DC is at VCM from 20 ms on, but the tone grows only at the release rate (3.9 mVpk at 20 ms, 27 mVpk at 85 ms), because power-up leaves the detector's hold node at a large iED and there is no preset. Both stay open.
