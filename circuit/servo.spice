@@ -18,8 +18,8 @@ XRQ GPS GPS VCM VDD sg13_lv_pmos w=1u l=2u
 XRT GPS IB_SRV VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA
 
 * LOW-PASS
-* VS is VOUT through 4 GOhm and C_S, a pole near 2 Hz. The loop is proportional: G4 against Gm2's
-* DC conductance gives a DC loop gain of about 4 at the clamp, and the correction follows I_G at once
+* VS is VOUT through 4 GOhm and C_S, a pole near 3 Hz. The loop is proportional: G4 against Gm2's
+* DC conductance gives a DC loop gain near 10 at the clamp, and the correction follows I_G at once
 * because G4's tail does. An integrator here had pA currents at its output node, and the channel's
 * operating point did not converge with it. NMOS and PMOS elements alternate, so a large VOUT swing
 * cannot pump VS one way.

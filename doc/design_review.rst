@@ -90,7 +90,7 @@ The plan was reviewed before design by passes that saw only the specification an
      - low
      - Servo range at least 4 sigma at every gain.
      - output_offset row (project, 30 samples)
-     - open: the servo is proportional now and leaves about a fifth of the uncorrected offset at the clamp; the output_offset row over 30 samples carries it
+     - open: the servo is proportional now and leaves about a tenth of the uncorrected offset at the clamp; 88 of 90 states lie within 15 mV of VCM at tt (offset bench, 30 samples), and two fall back to a transient operating point
    * - 14
      - The kit's lv PMOS flicker coefficient is about three times NMOS.
      - low

@@ -59,14 +59,14 @@ notes vga-servo-operating-point and vga-pseudo-resistor-pumping).
 ### Servo
 
 - The servo is proportional. VSNS (VOUT at the top level) reaches VS through ten alternating
-  elements like Gm2's, about 4 GOhm, onto C_S = 20 pF to VSS, a pole near 2 Hz. The element gates
+  elements like Gm2's, about 4 GOhm, onto C_S = 20 pF to VSS, a pole near 3 Hz. The element gates
   come from the servo's own pair of replicas on VCM, fed from IB_SRV.
 - G4 is a doublet like Gm1, with VS against VCM, and cascoded outputs into VOUT. Its tails are
   mirrored from ISRV, so its transconductance follows I_G, and the correction scales with the gain
   at once when the attack moves it.
-- Against Gm2's DC conductance the loop gain is about 4 at the clamp and below 1 at one unit, where
-  Gm1's offset current is small. The crossover is the pole times that gain, about 40 Hz at the
-  clamp.
+- Against Gm2's DC conductance the loop gain is near 10 at the clamp and close to 1 at one unit,
+  where Gm1's offset current is small. The stability bench at tt gives crossovers of 36 Hz at the
+  clamp and 3.7 Hz at 1x, with margins of 129.5 and 148.9 degrees (schematic, whole run at b8a5515).
 - PRE holds VS at VCM (zero correction) while the reference starts.
 - The integrator G3 of the first cut ran its output at about 6 pA and left the channel without an
   operating point (failure note vga-servo-operating-point).
@@ -189,7 +189,7 @@ by about 1.4 mV/ms, so it would reach 40 mV near 150 ms if the trend holds. That
 
 - Gm2's gate networks return to VCM and VOUT, so Gm2 holds VOUT's DC, and the servo is a
   proportional low-pass into G4 instead of an integrator G3. The plan's servo integrates; the
-  proportional loop trades a residual of about a fifth of the uncorrected offset at the clamp for
+  proportional loop trades a residual of about a tenth of the uncorrected offset at the clamp for
   an operating point that the solver finds and a correction that does not lag the gain.
 
 - Both transconductors are multi-tanh doublets instead of plain attenuated pairs, for the

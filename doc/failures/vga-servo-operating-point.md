@@ -4,6 +4,6 @@ After the detector path had a DC point, the channel still failed `.op` at tt. Sp
 
 Fix, in two parts:
 - Gm2's gates return through their pseudo-resistor stacks to VCM and VFB (VOUT) instead of to the gate bias, so Gm2 holds VOUT at VCM with its whole transconductance at DC, about five times its attenuated value at audio. The element gates come from replicas whose sources sit on VCM.
-- The servo is proportional. VS is VOUT through 4 GOhm of pseudo-resistor stack and 20 pF (pole near 2 Hz), and G4 compares VS with VCM. Its tail still follows I_G, so the correction scales with the gain at once. Against Gm2's DC conductance the loop gain is about 4 at the clamp, which leaves about a fifth of the uncorrected offset.
+- The servo is proportional. VS is VOUT through 4 GOhm of pseudo-resistor stack and 20 pF (pole near 3 Hz), and G4 compares VS with VCM. Its tail still follows I_G, so the correction scales with the gain at once. Against Gm2's DC conductance the loop gain is near 10 at the clamp (crossover 36 Hz at tt in the stability bench), which leaves about a tenth of the uncorrected offset.
 
 The channel `.op` now converges at tt (dynamic gmin) and ff_hot (directly), without the transient fallback (channel deck with VIN grounded through 10 kOhm, development run). At ss_cold it still falls back; that stays open.
