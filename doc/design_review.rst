@@ -180,4 +180,4 @@ The plan was reviewed before design by passes that saw only the specification an
      - low
      - Mismatch rows on short benches; CI within 30 min.
      - CI wall time in its log
-     - open: `.ci/run` on a clean clone of commit 521be04 took 1802 s, set by the ss_cold law and step runs, which reach signoff's 30-minute limit from a transient fallback point
+     - open: ``.ci/run`` on a clean clone of commit 521be04 took 1802 s, set by the ss_cold law and step runs, which reach signoff's 30-minute limit from a transient fallback point
