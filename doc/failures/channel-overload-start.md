@@ -6,3 +6,5 @@ The law bench starts each level from the operating point, where the gain sits at
 - The overload charged the AC-coupled nodes (Gm2's feedback gate, the servo's low-pass, the rectifier's gate) away from their bias, and the detector held the resulting level for its release time. At 20 mVpk the output fell to 3 mV at 13 ms and recovered at the release rate.
 
 Fix in the bench: the tone fades in over 10 ms (the amplitude rises linearly), which no settled figure depends on. The step bench fades in the same way before its step. The overload recovery itself is a property of the channel and stays open: at 100 mVpk the fade-in still reaches 365 mVpk at VOUT in its second millisecond, and the output is within 1 dB of its settled level from about 4 ms (development run of the channel deck, tt).
+
+Every figure in this note is from the schematic, in development decks run outside the repository, at tt unless a corner is named.

@@ -5,3 +5,5 @@ The class-B split of the rectifier had one gate node, gr, for both followers. At
 Fix: the split is class AB. The output branch of the split amplifier now runs through a floating pair of diodes, XDN (NMOS, 20 times XFN) and XDP (PMOS, 10 times XFP), so the follower gates gn and gp sit one V_GS plus one V_SG apart. With about 5 nA in the diodes each follower keeps about 0.35 nA at zero signal, and the two halves hand over smoothly: the output is close to sqrt(i^2 + 4 Is^2). The idle current into IRECT is 0.66 nA at tt (operating point of the channel deck), which reads 0.1 dB high at the smallest regulated peak of about 3 nA.
 
 The same change removes the old open item of the split's leakage at ff_hot as a separate mechanism: the idle floor is now set on purpose rather than by leakage.
+
+Every figure in this note is from the schematic, in development decks run outside the repository, at tt unless a corner is named.

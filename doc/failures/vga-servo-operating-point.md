@@ -7,3 +7,5 @@ Fix, in two parts:
 - The servo is proportional. VS is VOUT through 4 GOhm of pseudo-resistor stack and 20 pF (pole near 3 Hz), and G4 compares VS with VCM. Its tail still follows I_G, so the correction scales with the gain at once. Against Gm2's DC conductance the loop gain is near 10 at the clamp (crossover 36 Hz at tt in the stability bench), which leaves about a tenth of the uncorrected offset.
 
 The channel `.op` now converges at tt (dynamic gmin) and ff_hot (directly), without the transient fallback (channel deck with VIN grounded through 10 kOhm, development run). At ss_cold it still falls back; that stays open.
+
+Every figure in this note is from the schematic, in development decks run outside the repository, at tt unless a corner is named.
