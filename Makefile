@@ -35,5 +35,9 @@ law-mismatch step-mismatch:
 	@mkdir -p build/blocks
 	$(SIM) $(@:-mismatch=) --corner tt --samples 30 > build/blocks/$@.log 2>&1; status=$$?; cat build/blocks/$@.log; exit $$status
 
+# Short benches at the crossings of process, supply, temperature and passives that the three corners leave out; outside CI.
+crossings:
+	python3 tools/crossings.py
+
 clean:
 	rm -rf build
