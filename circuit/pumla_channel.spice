@@ -3,8 +3,8 @@
 
 .subckt pumla_core VDD VSS VIN VOUT VFB VSNS VB VBFB VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1
 XBIAS VDD VSS PRE VCM IREF2 IAGCREF IEDREF IB_VGA IB_SRV IB_RECT IB_PD IB_CTL IB_MUX bias
-XVGA VDD VSS VIN VOUT VFB VCM IGV IREF2 IB_VGA PRE ISRV vga
-XSRV VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE servo
+XVGA VDD VSS VIN VOUT VFB VCM IGV IREF2 IB_VGA PRE ISRV GCD GPD vga
+XSRV VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCD GPD servo
 XRECT VDD VSS VOUT VCM IRECT IB_RECT PRE rectifier
 XPD VDD VSS IRECT IED IEDMON IB_PD peak_detector
 XCTL VDD VSS IED IEDREF IAGCREF IB_CTL IGC VB VBFB controller

@@ -1,4 +1,4 @@
-.subckt servo VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE
+.subckt servo VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCS GPS
 
 * BIAS
 XNB IB_SRV IB_SRV VSS VSS sg13_lv_nmos w=4u l=4u
@@ -7,22 +7,13 @@ XPC VCPS VCPS VDD VDD sg13_lv_pmos w=0.5u l=16u
 XPN VCNS VCPS VDD VDD sg13_lv_pmos w=0.5u l=16u
 XNN VCNS VCNS VSS VSS sg13_lv_nmos w=0.5u l=16u
 
-* LOW-PASS GATE BIAS
-* NMOS elements are gated one replica V_GS above VCM and PMOS elements one replica V_SG below it.
-* The NMOS replica feeds 3 nA into VCM and the PMOS replica takes 3 nA out of it.
-XRS GRS IB_SRV VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA, a tenth of the XNB diode
-XRP GRS GRS VDD VDD sg13_lv_pmos w=1u l=8u
-XRM GCS GRS VDD VDD sg13_lv_pmos w=1u l=8u
-XRR GCS GCS VCM VSS sg13_lv_nmos w=1u l=2u ; W/L 0.5 at 3 nA
-XRQ GPS GPS VCM VDD sg13_lv_pmos w=1u l=2u
-XRT GPS IB_SRV VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA
-
 * LOW-PASS
 * VS is VOUT through 4 GOhm and C_S, a pole near 3 Hz. The loop is proportional: G4 against Gm2's
 * DC conductance gives a DC loop gain near 10 at the clamp, and the correction follows I_G at once
 * because G4's tail does. An integrator here had pA currents at its output node, and the channel's
 * operating point did not converge with it. NMOS and PMOS elements alternate, so a large VOUT swing
-* cannot pump VS one way.
+* cannot pump VS one way. Their gates come from the VGA's replicas, GCS one V_GS above VCM and
+* GPS one V_SG below it.
 XF1 VSNS GCS F1 VSS sg13_lv_nmos w=0.3u l=30u ; 60 pA each, ten for 4 GOhm
 XF2 F1 GPS F2 VDD sg13_lv_pmos w=0.3u l=30u
 XF3 F2 GCS F3 VSS sg13_lv_nmos w=0.3u l=30u

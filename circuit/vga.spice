@@ -1,4 +1,4 @@
-.subckt vga VDD VSS VIN VOUT VFB VCM IG IREF2 IB_VGA PRE ISRV
+.subckt vga VDD VSS VIN VOUT VFB VCM IG IREF2 IB_VGA PRE ISRV GCD GPD
 
 * GAIN CURRENT INPUT
 * The lv NMOS gains about 6 % per 100 mV of V_DS in weak inversion, so the tails are cascoded from
@@ -49,8 +49,6 @@ XC1P VIN G1P cap_cmim w=44.7u l=44.7u ; 3 pF coupling
 XC2P G1P VSS cap_cmim w=49u l=49u ; A1 near 0.43 with the gate load, 0 dB at one unit
 XC1N VSS G1N cap_cmim w=44.7u l=44.7u
 XC2N G1N VSS cap_cmim w=49u l=49u
-XCPP G1P VSS cparasitic c=30f
-XCPN G1N VSS cparasitic c=30f
 
 * GM1 GATE BIAS
 * The elements take their gate from the replica, so each passes a few pA at zero bias and the
@@ -101,8 +99,6 @@ XC3P VCM G2P cap_cmim w=25.8u l=25.8u ; 1 pF coupling
 XC4P G2P VSS cap_cmim w=51u l=51u ; A2 near 0.19, 0 dB at one unit with A1
 XC3N VFB G2N cap_cmim w=25.8u l=25.8u
 XC4N G2N VSS cap_cmim w=51u l=51u
-XCPQ G2P VSS cparasitic c=20f
-XCPM G2N VSS cparasitic c=20f
 
 * GM2 GATE BIAS
 * Gm2's gates return to VCM and VFB, so Gm2 holds VOUT's DC at VCM with its full transconductance
@@ -165,44 +161,5 @@ XN2C H1 VCN H2 VSS sg13_lv_nmos w=4u l=1u
 XN2D H2 H1 VSS VSS sg13_lv_nmos w=2u l=8u
 XN2O H3 H1 VSS VSS sg13_lv_nmos w=2u l=8u
 XN2K VOUT VCN H3 VSS sg13_lv_nmos w=4u l=1u
-
-* WIRE LOADS
-XCPO VOUT VSS cparasitic c=50f
-XCPA A1 VSS cparasitic c=10f
-XCPB A2 VSS cparasitic c=10f
-XCPK K1 VSS cparasitic c=10f
-XCPL K2 VSS cparasitic c=10f
-
-* STACK WIRING
-* Each joint between two elements is a short Metal1 jumper. Without its capacitance a joint
-* floats on femtofarads between teraohms and the solver throws it far outside the rails.
-XCJR1N1 R1N1 VSS cparasitic c=2f
-XCJR1N2 R1N2 VSS cparasitic c=2f
-XCJR1N3 R1N3 VSS cparasitic c=2f
-XCJR1P1 R1P1 VSS cparasitic c=2f
-XCJR1P2 R1P2 VSS cparasitic c=2f
-XCJR1P3 R1P3 VSS cparasitic c=2f
-XCJR2N1 R2N1 VSS cparasitic c=2f
-XCJR2N2 R2N2 VSS cparasitic c=2f
-XCJR2N3 R2N3 VSS cparasitic c=2f
-XCJR2N4 R2N4 VSS cparasitic c=2f
-XCJR2N5 R2N5 VSS cparasitic c=2f
-XCJR2N6 R2N6 VSS cparasitic c=2f
-XCJR2N7 R2N7 VSS cparasitic c=2f
-XCJR2N8 R2N8 VSS cparasitic c=2f
-XCJR2N9 R2N9 VSS cparasitic c=2f
-XCJR2N10 R2N10 VSS cparasitic c=2f
-XCJR2N11 R2N11 VSS cparasitic c=2f
-XCJR2P1 R2P1 VSS cparasitic c=2f
-XCJR2P2 R2P2 VSS cparasitic c=2f
-XCJR2P3 R2P3 VSS cparasitic c=2f
-XCJR2P4 R2P4 VSS cparasitic c=2f
-XCJR2P5 R2P5 VSS cparasitic c=2f
-XCJR2P6 R2P6 VSS cparasitic c=2f
-XCJR2P7 R2P7 VSS cparasitic c=2f
-XCJR2P8 R2P8 VSS cparasitic c=2f
-XCJR2P9 R2P9 VSS cparasitic c=2f
-XCJR2P10 R2P10 VSS cparasitic c=2f
-XCJR2P11 R2P11 VSS cparasitic c=2f
 
 .ends vga
