@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := mux_steps ctl_alpha ctl_stab bias_startup rect_range rect_offset rect_coupling pd_attack pd_track vga_gain vga_gm2 vga_thd vga_stab vga_noise
 SIM := signoff sim signoff/pumla.toml
 
-.PHONY: check test signoff law blocks law-mismatch step-mismatch clean
+.PHONY: check test layout signoff law blocks law-mismatch step-mismatch clean
 
 # Test command of the project: measurement tests, then the whole sign-off of every configuration.
 check: test signoff
@@ -11,7 +11,13 @@ check: test signoff
 test:
 	python3 -m pytest -q tests
 
-signoff:
+# The drawn VGA core; PYTHON_EXE must name a Python that has the klayout module.
+layout:
+	@test -n "$(PYTHON_EXE)" && command -v "$(PYTHON_EXE)" > /dev/null || \
+		{ echo "layout: PYTHON_EXE is not set to a Python with the klayout module" >&2; exit 1; }
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/vga.py
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
