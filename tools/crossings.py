@@ -113,7 +113,8 @@ def judge(folder, code):
         faults.append("no figure printed")
     elif any(not re.fullmatch(NUMBER, value) for _, value in figures):
         faults.append("a figure is not a number")
-    return figures, faults
+    notes = ["operating point from the transient fallback"] * ("Transient op finished" in text)
+    return figures, faults, notes
 
 
 def main():
@@ -140,13 +141,15 @@ def main():
         figure_rows.writerow(["crossing", "bench", "figure", "value"])
         run_rows.writerow(["crossing", "bench", "seconds", "status"])
         for (crossing, bench), (code, seconds) in done.items():
-            figures, faults = judge(folders[crossing, bench], code)
+            figures, faults, notes = judge(folders[crossing, bench], code)
             figure_rows.writerows([crossing, bench, name, value] for name, value in figures)
-            status = "; ".join(faults) or "ok"
+            status = "; ".join(faults + notes) or "ok"
             run_rows.writerow([crossing, bench, f"{seconds:.1f}", status])
             failures += bool(faults)
             shown = ", ".join(f"{name}={value}" for name, value in figures[:6]) + " ..." * (len(figures) > 6)
-            print(f"{'FAIL' if faults else 'ok'}   {crossing:<15} {bench:<13} {seconds:6.1f} s  {status if faults else shown}")
+            print(f"{'FAIL' if faults else 'ok':<5} {crossing:<15} {bench:<13} {seconds:7.1f} s  {status if faults else shown}")
+            if notes and not faults:
+                print(f"{'':<5} {crossing:<15} {bench:<13} note: {'; '.join(notes)}")
 
     if failures:
         print(f"crossings: {failures} of {len(runs)} runs failed or printed no figure; logs in {OUT.relative_to(ROOT)}")
