@@ -3,7 +3,8 @@ VGA core distortion at 100 mVpk, 1 kHz from 10 kOhm, at the settled gain for tha
 VDD vdd 0 {vdd}
 VCM vcm 0 0.5
 VPRE pre 0 0
-IIG vdd ig 27n
+.param ig_set = 27n
+IIG vdd ig {ig_set}
 IREF2 vdd iref2 60n
 IBV vdd ibv 30n
 VSRV isrv 0 0.3
@@ -20,13 +21,16 @@ CRECT vout 0 350f
 * GAIN SEARCH
 * The channel settles at 100 mVpk to about 86 mVpk out (0.9 of one gain unit at tt). I_G starts
 * at 0.9 of the 30 nA unit and is scaled three times by the output error, because the gain per nA
-* of I_G moves by a factor of three over the corners.
+* of I_G moves by a factor of three over the corners. Every run starts from reset, because at
+* ss_cold the operating point comes from the transient fallback and would otherwise depend on the
+* run before.
 .control
 set target = 0.086
 set ig_now = 27e-9
 set pass = 0
 while $pass < 3
-  alter IIG dc = $ig_now
+  alterparam ig_set = $ig_now
+  reset
   tran 1u 25m 15m 2u
   linearize v(vout)
   let w = 2*pi*1k*time
@@ -37,7 +41,8 @@ while $pass < 3
   let pass_next = $pass + 1
   set pass = $&pass_next
 end
-alter IIG dc = $ig_now
+alterparam ig_set = $ig_now
+reset
 tran 1u 25m 15m 2u
 linearize v(vout)
 let w = 2*pi*1k*time
