@@ -113,6 +113,14 @@ XMGD GCD GCS VDD VDD sg13_lv_pmos w=1u l=8u
 XNGR GCD GCD VCM VSS sg13_lv_nmos w=1u l=2u ; W/L 0.5 at 3 nA, same density as the Gm1 replica
 XPGR GPD GPD VCM VDD sg13_lv_pmos w=1u l=2u ; PMOS replica, W/L 0.5 at 3 nA
 XMGP GPD NB VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA
+
+* GM2 CASCODE BIAS
+* Gm2's gates sit at VCM, well above Gm1's, so its cascodes need their own gate. VC3 is a dense
+* diode above VCM and XK3 and XK4 run about 30 times sparser, so the pair drains sit about 0.1 V
+* above VCM at every corner. The 3 nA that XMGE feeds into VCM is taken out again by XMGQ.
+XMGE VC3 GCS VDD VDD sg13_lv_pmos w=1u l=8u ; 3 nA
+XNC3 VC3 VC3 VCM VSS sg13_lv_nmos w=0.3u l=30u
+XMGQ VCM NB VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA
 XR2P1 G2P GCD R2P1 VSS sg13_lv_nmos w=0.3u l=30u ; 60 pA each, corner near 8 Hz; 150 um elements are far beyond quasi-static at VOUT slew rates
 XR2P2 R2P1 GPD R2P2 VDD sg13_lv_pmos w=0.3u l=30u
 XR2P3 R2P2 GCD R2P3 VSS sg13_lv_nmos w=0.3u l=30u
@@ -145,8 +153,8 @@ XM3A J1 G2P S2A VSS sg13_lv_nmos w=16u l=4u ng=4
 XM4A J2 G2N S2A VSS sg13_lv_nmos w=4u l=4u
 XM3B J1 G2P S2B VSS sg13_lv_nmos w=4u l=4u
 XM4B J2 G2N S2B VSS sg13_lv_nmos w=16u l=4u ng=4
-XK3 B1 VC2 J1 VSS sg13_lv_nmos w=4u l=1u
-XK4 B2 VC2 J2 VSS sg13_lv_nmos w=4u l=1u
+XK3 B1 VC3 J1 VSS sg13_lv_nmos w=4u l=1u
+XK4 B2 VC3 J2 VSS sg13_lv_nmos w=4u l=1u
 
 * GM2 OUTPUT MIRRORS
 XP3C B1 VCP Q3 VDD sg13_lv_pmos w=4u l=1u
