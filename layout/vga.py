@@ -199,6 +199,7 @@ VIA = 0.19
 RING = 1.0           # tap ring width; the kit's n-tap needs 1 um for its buried layer
 CLEAR = 1.0          # ring to devices
 SLICE_GAP = 2.5
+FLOATING_GATES = ("G1P", "G1N", "G2P", "G2N")
 
 
 def device_width(device):
@@ -274,6 +275,16 @@ def first_seen(nets):
     return list(dict.fromkeys(nets))
 
 
+def spaced(nets, start):
+    """Track or spine positions at PITCH, the floating gates two pitches from their neighbours."""
+    positions, at = {}, start
+    for net in nets:
+        clear = 2 * PITCH if net in FLOATING_GATES else PITCH
+        positions[net] = at + clear
+        at += 2 * clear - PITCH
+    return positions, at + PITCH - clear
+
+
 def tie_net(row):
     return "VSS" if row[0]["kind"] == "n" else "VDD"
 
@@ -291,8 +302,8 @@ for lower, upper in slices:
     nets = first_seen([net for _, _, net in row_terminals(lower, activ_top, True, 0.0)] + [tie_net(lower)]
                       + [net for _, _, net in row_terminals(upper, 0.0, False, 0.0)] + [tie_net(upper)])
     bus_bottom = lower_ring_top + 1.0
-    tracks = {net: bus_bottom + 0.5 + PITCH * index for index, net in enumerate(nets)}
-    bus_top = bus_bottom + 0.5 + PITCH * (len(nets) - 1) + 0.5 + 1.0
+    tracks, end = spaced(nets, bus_bottom + 0.5 - PITCH)
+    bus_top = end + 0.5 + 1.0
     upper_ring_bottom = bus_top
     activ_bottom = upper_ring_bottom + RING + CLEAR + 0.5
     upper_ring_top = activ_bottom + row_height(upper) + 0.2 + CLEAR + RING
@@ -303,16 +314,16 @@ for lower, upper in slices:
 
 cap_bus_bottom = y
 cap_nets = first_seen(net for _, top_net, bottom_net in capacitors for net in (top_net, bottom_net))
-cap_tracks = {net: cap_bus_bottom + 0.5 + PITCH * index for index, net in enumerate(cap_nets)}
-cap_bottom = cap_bus_bottom + 0.5 + PITCH * len(cap_nets) + 7.0
+cap_tracks, end = spaced(cap_nets, cap_bus_bottom + 0.5 - PITCH)
+cap_bottom = end + PITCH + 7.0
 
 # SPINES
 # Nets that appear in more than one bus are joined by vertical Metal4 spines left of the rows.
 bus_list = [plan_["tracks"] for plan_ in plans] + [cap_tracks]
 shared = [net for net in sorted({net for tracks in bus_list for net in tracks})
           if sum(net in tracks for tracks in bus_list) > 1]
-spine_x = {net: 1.0 + PITCH * index for index, net in enumerate(shared)}
-x_left = 1.0 + PITCH * len(shared) + 2.0
+spine_x, end = spaced(shared, 1.0)
+x_left = end + 2.0
 
 # DRAWING
 wires = []   # tracks, x, terminal y, net, jumper layer, via stack at the terminal
