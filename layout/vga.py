@@ -106,7 +106,7 @@ pmos_mirrors = (
 
 gm_cascodes = [
     n(4, 1, "A1", "VC2", "K1", fingers=4), n(4, 1, "A2", "VC2", "K2", fingers=4),
-    n(4, 1, "B1", "VC2", "J1"), n(4, 1, "B2", "VC2", "J2"),
+    n(4, 1, "B1", "VC3", "J1"), n(4, 1, "B2", "VC3", "J2"),
 ]
 tails = [
     n(4, 8, "TA", "IGM", "VSS"), n(4, 4, "S1A", "IG", "TA"),
@@ -119,7 +119,7 @@ pmos_bias = [
     p(1, 4, "PC2", "PC2", "VDD"), p(1, 4, "VC2", "PC2", "VDD"),
     p(2, 4, "SRVN", "SRVN", "VDD"), p(2, 4, "ISRV", "SRVN", "VDD"),
     p(1, 8, "GCS", "GCS", "VDD"), p(1, 8, "GCD", "GCS", "VDD"),
-    p(1, 2, "GPD", "GPD", "VCM"),
+    p(1, 2, "GPD", "GPD", "VCM"), p(1, 8, "VC3", "GCS", "VDD"),
 ]
 
 # PSEUDO-RESISTOR STACKS
@@ -165,11 +165,12 @@ r1n_lower, r1n_upper = r1_rows(r1n)
 slices = [
     (r1p_lower + [
         n(0.3, 1, "G1P", "PRE", "VGB"), n(0.3, 1, "G1N", "PRE", "VGB"),
-        n(0.3, 16, "VGB", "VGB", "NB"), n(0.3, 16, "NC1", "NC1", "NC0"),
+        n(0.3, 16, "VGB", "VGB", "NB"), n(0.3, 16, "NC1", "NC1", "NC0"), n(0.3, 30, "VC3", "VC3", "VCM"),
     ], r1p_upper + [
         n(0.3, 1, "G2P", "PRE", "VCM"), n(0.3, 1, "G2N", "PRE", "VFB"),
         n(0.5, 8, "VCP", "IGM", "VSS"), n(0.4, 4, "GCS", "NB", "VSS"), n(0.4, 4, "GPD", "NB", "VSS"),
         n(4, 4, "NB", "NB", "VSS"), n(5, 4, "SRVN", "NB", "VSS"), n(2, 4, "VCP", "NB", "VSS"),
+        n(0.4, 4, "VCM", "NB", "VSS"),
     ]),
     (r1n_lower + [
         n(0.5, 50, "VCN", "VCN", "VSS"), n(4, 4, "PC2", "NB", "VSS"), n(2, 2, "VC2", "VC2", "NC1", fingers=2),
