@@ -3,7 +3,7 @@
 The VGA core (cell `vga`, circuit/vga.spice) is drawn by `layout/vga.py` with klayout.db and the
 kit's SG13_dev PCells. `make layout` writes build/layout/vga.gds and the picture doc/vga_layout.png,
 and `make signoff` runs it first, so a clean clone builds the GDS before it is judged. The cell is
-408 um by 240 um.
+414 um by 265 um.
 
 ![VGA core](vga_layout.png)
 
@@ -15,17 +15,20 @@ row, a bus of horizontal Metal3 tracks (one per net), and an upper row. Each row
 
 | slice | lower row | upper row |
 |---|---|---|
-| 1 | XR1P1, XR1P2, precharge XS1P and XS1N, XMB1, XNC1 | XR1P4, XR1P3, precharge XS2P and XS2N, XMTC, XMGS, XMGP, XMB0, XMBS, XMTD |
+| 1 | XR1P1, XR1P2, precharge XS1P and XS1N, XMB1, XNC1, XNC3 | XR1P4, XR1P3, precharge XS2P and XS2N, XMTC, XMGS, XMGP, XMB0, XMBS, XMTD, XMGQ |
 | 2 | XR1N1, XR1N2, XMNB, XMBP, XNC2, XNC0, XNGR | XR1N4, XR1N3, XMGK1, XMGK2, XMG1, XMG2, XMTS, XNPR |
 | 3 | NMOS elements of the Gm2 stacks | PMOS elements of the Gm2 stacks |
-| 4 | Gm1 doublet, XK1 to XK4, tails, IREF2 mirror, Gm2 doublet, NMOS flip mirrors | PMOS output mirrors, XMPB, XMPN, XMPD, XMPC, XMSD, XMSO, XMGR, XMGD, XPGR |
+| 4 | Gm1 doublet, XK1 to XK4, tails, IREF2 mirror, Gm2 doublet, NMOS flip mirrors | PMOS output mirrors, XMPB, XMPN, XMPD, XMPC, XMSD, XMSO, XMGR, XMGD, XPGR, XMGE |
 | capacitors | XC1P, XC2P, XC4P, XC3P, XC3N, XC4N, XC2N, XC1N | |
 
 Every device terminal has a vertical jumper to its net's track in the bus of its slice. Jumpers
 from the lower row are Metal4 and from the upper row Metal2, so jumpers of the two rows never
 cross. Each device has one poly gate strap with one contact on the side that faces the bus. Nets
-used in more than one bus are joined by vertical Metal4 spines left of the rows. Every port is
-labelled on its Metal3 track.
+used in more than one bus are joined by vertical Metal4 spines left of the rows. The tracks and
+spines of the floating gates (G1P, G1N, G2P, G2N) are placed two pitches (1.6 um) from their
+neighbours, which cut the extracted coupling between G2P and G2N from 40 fF (run at dc526f7) to
+11 fF. Every port is labelled
+on its Metal3 track.
 
 The capacitor bottom plates (Metal5) leave through a Metal5 tab and a Via4. The top plates leave
 through a TopMetal1 strap and TopVia1 onto a Metal5 island, then a Via4, and both drop on Metal4 to
@@ -52,49 +55,49 @@ the capacitor bus.
 
 ## Sign-off results
 
-All figures come from `signoff run signoff/vga.toml -j 2` at commit dc526f7, on the extracted
+All figures come from `signoff run signoff/vga.toml -j 2` at commit e29a48e, on the extracted
 netlist (capacitance only).
 
 | check | result |
 |---|---|
 | drc | no violation (KLayout deck; density and antenna rules not run) |
-| lvs | 116 devices and 13 ports match |
-| pex | 3166 fF of wiring capacitance |
-| area (vga.area_um2) | 98146 um2 |
+| lvs | 119 devices and 13 ports match |
+| pex | 3170 fF of wiring capacitance |
+| area (vga.area_um2) | 109750 um2 |
 | fault vga_layout_drain_swap | caught by lvs |
 
 The row vga_thd_100mv is run by bench/vga_thd.sp on the core alone, without the servo. VOUT is
 tied to VFB and loaded by 1 pF plus 350 fF for the rectifier input (its 0.43 pF coupling capacitor
 in series with 1.9 pF). The deck trims I_G, starting from 27 nA (0.9 of the 30 nA unit), until VOUT
-is 86 mVpk, the level that the core gives at 27 nA at tt.
+is 86 mVpk, about the level that the core gives at 27 nA at tt.
 
 | corner | thd_dbc, extracted (dBc) | hd3_dbc, extracted (dBc) | I_G (nA) | VOUT DC (V) |
 |---|---|---|---|---|
-| tt | -45.2 | -47.0 | 27.0 | 0.475 |
-| ss_cold | -35.9 | -40.7 | 22.3 | 0.486 |
-| ff_hot | -19.6 | -39.4 | 8.1 | 0.249 |
+| tt | -45.5 | -46.5 | 27.4 | 0.475 |
+| ss_cold | -36.1 | -41.2 | 26.6 | 0.465 |
+| ff_hot | -41.6 | -53.2 | 28.5 | 0.455 |
 
-The limit is -40 dBc, so the row is met at tt and missed at ss_cold and ff_hot. On the schematic
-the same deck gives -45.0 dBc at tt and -18.7 dBc at ff_hot
-(`signoff sim signoff/vga.toml vga_thd --corner tt,ff_hot --schematic` at dc526f7), so the layout
-does not cause the misses. At ss_cold the schematic run stops with "timestep too small", and the
-extracted run reaches its operating point only through the transient fallback. The failure note
-vga-core-alone-corners describes both corners.
+The limit is -40 dBc, so the row is met at tt and ff_hot and missed at ss_cold. At ss_cold the
+final run gave 101 mVpk instead of 86, because the core's output at that I_G depends on which
+operating point ngspice finds (see the failure note vga-core-alone-ss-cold). On the schematic the
+same deck gives -44.3 dBc at tt and -41.7 dBc at ff_hot, and the ss_cold run stops with "timestep
+too small" at node ig (`signoff sim signoff/vga.toml vga_thd --corner tt,ss_cold,ff_hot
+--schematic` at e29a48e).
 
 ## Extracted capacitance
 
 The schematic used to carry 2 fF on every stack joint, because a joint with no capacitance floated
 far outside the rails in the solver. The extracted joints below are summed from the netlist of the
-same run (build/signoff/vga/netlists/vga.spice, dc526f7).
+same run (build/signoff/vga/netlists/vga.spice, e29a48e).
 
 | joints | total, extracted (fF) |
 |---|---|
-| R1P1, R1P2, R1P3 | 1.12, 3.06, 2.39 |
-| R1N1, R1N2, R1N3 | 0.93, 2.80, 1.50 |
-| R2P1 to R2P11 | 3.37 to 3.50 |
-| R2N1 to R2N11 | 3.38 to 3.50 |
+| R1P1, R1P2, R1P3 | 1.16, 3.73, 2.53 |
+| R1N1, R1N2, R1N3 | 1.05, 2.93, 1.50 |
+| R2P1 to R2P11 | 3.63 to 3.76 |
+| R2N1 to R2N11 | 3.64 to 3.77 |
 
-About half of each Gm2 joint is coupling to the joint of the other stack on the next track. The
+About 40 % of each Gm2 joint is coupling to the joint of the other stack on the next track. The
 Gm1 joints R1P1 and R1N1 are under the old 2 fF, and the tt, ss_cold and ff_hot runs of vga_thd
 did not stop on them.
 
@@ -102,19 +105,19 @@ Other nets of note:
 
 | net | total, extracted (fF) | largest parts |
 |---|---|---|
-| VOUT | 72.8 | 38.6 to VCN, 8.6 to VSS |
-| G1P | 158.6 | 80.3 to VSS, 17.9 to G1N, 15.8 to G2N |
-| G1N | 194.5 | 86.3 to VSS, 26.9 to NB, 23.3 to G2N |
-| G2P | 200.0 | 57.5 to VSS, 42.4 to VCM, 40.0 to G2N |
-| G2N | 240.0 | 62.8 to VSS, 45.5 to VFB |
+| VOUT | 76.7 | 41.3 to VCN, 8.8 to VSS |
+| G1P | 123.9 | 82.0 to VSS, 7.7 to K1, 5.8 to G1N |
+| G1N | 146.2 | 95.3 to VSS, 10.2 to NB, 8.9 to K2 |
+| G2P | 118.4 | 64.6 to VSS, 10.8 to G2N, 10.0 to VFB |
+| G2N | 148.6 | 75.1 to VSS, 18.5 to VFB, 10.8 to G2P |
 
 The schematic estimated 50 fF on VOUT and 30 fF on each Gm1 gate. Most of the gate load is the long
 tracks and spines that reach the capacitor row.
 
 ## Open items
 
-- The row misses at ss_cold and ff_hot on the core alone (see above).
-- The Gm1 gates couple to G2N by 16 to 23 fF, and G1N to NB by 27 fF, through adjacent tracks and
-  spines. A track order that keeps the gate nets apart, with a shield on either side, would
-  remove this.
+- The row misses at ss_cold on the core alone (see above).
+- The Gm1 gates are loaded by 124 and 146 fF against the 30 fF estimate, and they differ by 22 fF
+  because G1N also runs through the bus of slice 2. Moving the Gm1 pseudo-resistor stacks next to
+  slice 4 would shorten both.
 - The capacitor row is not a unit array (see Matching).
