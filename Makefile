@@ -15,7 +15,7 @@ test:
 layout:
 	@test -n "$(PYTHON_EXE)" && command -v "$(PYTHON_EXE)" > /dev/null || \
 		{ echo "layout: PYTHON_EXE is not set to a Python with the klayout module" >&2; exit 1; }
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/vga.py
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/vga.py
 
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
