@@ -17,7 +17,6 @@ XP vdd 0 irect ied iedmon ibp peak_detector
 VM ied_d ied 0
 XD ied_d ied_d vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 XDM iedmon iedmon vdd vdd sg13_lv_pmos w=1u l=4u
-.options method=trap
 .control
 tran 20u 530m 0 20u
 let ied = i(VM)

@@ -3,8 +3,9 @@ PUMLA stability: loop gains of Gm2 at VOUT, the offset servo and the controller'
 * Each loop is opened at its own port by a 1 TH choke that carries the bias and a 1 TF capacitor
 * that injects the test signal. The deck holds one circuit at a time (loop = 1, 2 or 3), so each
 * state gets an operating point of its own circuit: the clamp with no tone and the forced 1x state
-* for the VGA and servo loops, and iED of 3, 10 and 30 nA for the controller.
-.param loop=1 ten=0 g0=0 ied_na=10
+* for the VGA and servo loops, and for the controller iED of 0.4, 1 and 3 times IEDREF (near
+* the 1 mVpk point, near the 100 mVpk point and overload).
+.param loop=1 ten=0 g0=0 ied_ratio=1
 VDD vdd 0 {vdd}
 VTE ten 0 {ten * vdd}
 VG0 g0 0 {g0 * vdd}
@@ -39,7 +40,21 @@ XL3 ibs ibs 0 0 sg13_lv_nmos w=2u l=8u
 XL4 ibr ibr 0 0 sg13_lv_nmos w=2u l=8u
 XL5 ibp ibp 0 0 sg13_lv_nmos w=2u l=8u
 XL6 ibm ibm 0 0 sg13_lv_nmos w=2u l=8u
-IED ied 0 {ied_na * 1n}
+* iED is a multiple of a second bias block's IEDREF, so the states sit at the same place in the
+* law at every corner. 3 nA fixed was past the clamp at ff_hot, where IEDREF is 14 nA.
+XB2 vdd 0 pre2 vcm2 ir2 ia2 ie2 ib2v ib2s ib2r ib2p ib2c ib2m bias
+XM1 ir2 ir2 0 0 sg13_lv_nmos w=2u l=8u
+XM2 ib2v ib2v 0 0 sg13_lv_nmos w=2u l=8u
+XM3 ib2s ib2s 0 0 sg13_lv_nmos w=2u l=8u
+XM4 ib2r ib2r 0 0 sg13_lv_nmos w=2u l=8u
+XM5 ib2p ib2p 0 0 sg13_lv_nmos w=2u l=8u
+XM6 ib2c ib2c 0 0 sg13_lv_nmos w=2u l=8u
+XM7 ib2m ib2m 0 0 sg13_lv_nmos w=2u l=8u
+XM8 ia2 ia2 vdd vdd sg13_lv_pmos w=2u l=8u
+XRD ie2 ie2 vdd vdd sg13_lv_pmos w=2u l=8u
+XRM rn ie2 vdd vdd sg13_lv_pmos w={ied_ratio * 2u} l=8u
+XRN rn rn 0 0 sg13_lv_nmos w=2u l=8u
+XRO ied rn 0 0 sg13_lv_nmos w=2u l=8u
 XC vdd 0 ied iedref iagc ibc ig o f controller
 XG ig ig 0 0 sg13_lv_nmos w=8u l=2u
 XBR o f sig stab_break
@@ -49,13 +64,13 @@ XBR o f sig stab_break
 foreach circuit 1 2 3
   alterparam loop = $circuit
   if $circuit = 3
-    set runs = ( 3 10 30 )
+    set runs = ( 0.4 1 3 )
   else
     set runs = ( 0 1 )
   end
   foreach run $runs
     if $circuit = 3
-      alterparam ied_na = $run
+      alterparam ied_ratio = $run
     else
       alterparam ten = $run
       alterparam g0 = $run

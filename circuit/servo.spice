@@ -27,6 +27,22 @@ XF10 F9 GPS VS VDD sg13_lv_pmos w=0.3u l=30u
 XCS VS VSS cap_cmim w=115.5u l=115.5u ; 20 pF
 XSW VS PRE VCM VSS sg13_lv_nmos w=0.3u l=1u ; precharge to zero correction
 
+* REFERENCE LOW-PASS
+* G4's reference is VCM through the same stack and capacitor as VS. VCM carries the bias
+* block's noise, which G4 at the clamp passed to VOUT with gain. It was most of the input noise.
+XG1 VCM GCS H1 VSS sg13_lv_nmos w=0.3u l=30u
+XG2 H1 GPS H2 VDD sg13_lv_pmos w=0.3u l=30u
+XG3 H2 GCS H3 VSS sg13_lv_nmos w=0.3u l=30u
+XG4 H3 GPS H4 VDD sg13_lv_pmos w=0.3u l=30u
+XG5 H4 GCS H5 VSS sg13_lv_nmos w=0.3u l=30u
+XG6 H5 GPS H6 VDD sg13_lv_pmos w=0.3u l=30u
+XG7 H6 GCS H7 VSS sg13_lv_nmos w=0.3u l=30u
+XG8 H7 GPS H8 VDD sg13_lv_pmos w=0.3u l=30u
+XG9 H8 GCS H9 VSS sg13_lv_nmos w=0.3u l=30u
+XG10 H9 GPS VCF VDD sg13_lv_pmos w=0.3u l=30u
+XCR VCF VSS cap_cmim w=115.5u l=115.5u ; 20 pF
+XSR VCF PRE VCM VSS sg13_lv_nmos w=0.3u l=1u
+
 * G4 TAIL FROM ISRV
 XSD1 ISRV ISRV VSS VSS sg13_lv_nmos w=4u l=4u
 XSD2 ISRV ISRV VSS VSS sg13_lv_nmos w=4u l=4u
@@ -34,9 +50,9 @@ XT4A S4A ISRV VSS VSS sg13_lv_nmos w=4u l=4u
 XT4B S4B ISRV VSS VSS sg13_lv_nmos w=4u l=4u
 
 * G4 DOUBLET
-XM5A C1 VCM S4A VSS sg13_lv_nmos w=16u l=2u ng=4
+XM5A C1 VCF S4A VSS sg13_lv_nmos w=16u l=2u ng=4
 XM6A C2 VS S4A VSS sg13_lv_nmos w=4u l=2u
-XM5B C1 VCM S4B VSS sg13_lv_nmos w=4u l=2u
+XM5B C1 VCF S4B VSS sg13_lv_nmos w=4u l=2u
 XM6B C2 VS S4B VSS sg13_lv_nmos w=16u l=2u ng=4
 
 * G4 OUTPUT MIRRORS
@@ -62,6 +78,16 @@ XCJ7 F7 VSS cparasitic c=2f
 XCJ8 F8 VSS cparasitic c=2f
 XCJ9 F9 VSS cparasitic c=2f
 XCPV VS VSS cparasitic c=20f
+XCK1 H1 VSS cparasitic c=2f
+XCK2 H2 VSS cparasitic c=2f
+XCK3 H3 VSS cparasitic c=2f
+XCK4 H4 VSS cparasitic c=2f
+XCK5 H5 VSS cparasitic c=2f
+XCK6 H6 VSS cparasitic c=2f
+XCK7 H7 VSS cparasitic c=2f
+XCK8 H8 VSS cparasitic c=2f
+XCK9 H9 VSS cparasitic c=2f
+XCPF VCF VSS cparasitic c=20f
 XCPI ISRV VSS cparasitic c=20f
 
 .ends servo
