@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one a file. The ch
 | block | file | note |
 |---|---|---|
 | bias | `circuit/bias.spice` | `doc/bias.md` |
-| vga | `circuit/vga.spice` | `doc/vga.md` |
+| vga | `circuit/vga.spice`, drawn by `layout/vga.py` | `doc/vga.md`, `doc/vga_layout.md` |
 | servo | `circuit/servo.spice` | `doc/vga.md` |
 | rectifier | `circuit/rectifier.spice` | `doc/detector.md` |
 | peak_detector | `circuit/peak_detector.spice` | `doc/detector.md` |
@@ -65,11 +65,11 @@ The tests, which `.ci/run` calls: the measurement tests (pytest), then `signoff 
 
     make check
 
-Block benches for every corner are `make blocks`, and the law and step benches over 30 mismatch samples are `make law-mismatch` and `make step-mismatch`.
+Block benches for every corner are `make blocks`, and the law and step benches over 30 mismatch samples are `make law-mismatch` and `make step-mismatch`. `make layout` draws the VGA core into `build/layout/vga.gds` (the sign-off target runs it first), and `make crossings` runs the short benches at the crossed corners of `doc/crossings.md`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, and pytest. `.ci/run` installs the Python packages from `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest, and a Python with KLayout's module named by `$PYTHON_EXE` for the layout script. `.ci/run` installs the Python packages from `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Open items
 

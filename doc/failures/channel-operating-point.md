@@ -16,3 +16,9 @@ Fix: open. An ideal 2 to 50 GOhm leak on the servo's hold node made no differenc
 ## Resolution at tt and ff_hot
 
 The split was taken further in the channel bring-up, and three causes were found and fixed, each in its own note: the rectifier's floating wells (det-rect-floating-wells), the class-B split with no current at zero signal (det-rect-class-b-zero-crossing), and VOUT's DC set only through the servo integrator (vga-servo-operating-point). The channel `.op` then converges at tt after dynamic gmin stepping and at ff_hot directly, with no transient fallback. At ss_cold it still fails gmin and source stepping. The bias with the detector, the VGA with the servo, and the VGA with the controller and the test mux each converge at ss_cold; the whole channel does not, and that stays open.
+
+## Resolution at ss_cold
+
+Splitting at ss_cold showed no block that fails alone. The bias with the rectifier, the rectifier with the peak detector, and the bias with the VGA and servo each converge, while the same blocks together do not, and the outcome flipped with edits that do not touch the DC equations at all (a capacitor's bottom plate moved from VCM to VSS). The points that did fall back were not latched states but transient fallback points taken after 10 us, with nodes outside the rails.
+
+The cause was the solver's tolerance, not a missing DC path. A shunt of 1e14 to 1e12 Ohm on every node and a pivot tolerance of 1e-15 to 1e-18 did not help, so no node floats. With reltol = 1e-4 the Newton iteration did not settle on the whole netlist at ss_cold. With reltol = 1e-3, the ngspice default, every case that had failed converged (channel operating point, noise bench, and the development decks of this note), and vntol = 10 uV helped a first case. The truncation error control is kept by trtol = 0.1, so reltol times trtol stays at 1e-4. The law bench at tt gives the same figures as before within 0.03 dB (law_error 0.195 against 0.170 dB, output change 10.458 against 10.462 dB, development run at 4955ee2 with the extracted VGA core) and runs three times faster.
