@@ -1,7 +1,7 @@
 .subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD
 
 * BIAS
-XB0 IB_PD IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u ; takes IB_PD, also the gate of the attack switch
+XB0 IB_PD IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u ; takes IB_PD
 XB1 vpp IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u
 XB2 vpp vpp VDD VDD sg13_lv_pmos w=4.5u l=10u ng=9 ; 30 nA, fingers as wide as the release units
 XB3 vq vpp q1 VDD sg13_lv_pmos w=0.5u l=10u ; 1.1 nA
@@ -9,15 +9,23 @@ XB4 q1 vpp q2 VDD sg13_lv_pmos w=0.5u l=10u
 XB5 q2 vpp VDD VDD sg13_lv_pmos w=0.5u l=10u
 XB6 vq vq q3 VSS sg13_lv_nmos w=0.15u l=10u
 XB7 q3 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
-XB8 vpr vq q4 VSS sg13_lv_nmos w=0.15u l=10u ; 0.28 nA for the release diode
+XB8 vpr vq q4 VSS sg13_lv_nmos w=0.15u l=10u ; 0.14 nA for the release diode, an eighth of vq
 XB9 q4 vq q5 VSS sg13_lv_nmos w=0.15u l=10u
 XB10 q5 vq q6 VSS sg13_lv_nmos w=0.15u l=10u
 XB11 q6 vq q7 VSS sg13_lv_nmos w=0.15u l=10u
 XB12 q7 vq q8 VSS sg13_lv_nmos w=0.15u l=10u
 XB13 q8 vq q9 VSS sg13_lv_nmos w=0.15u l=10u
 XB14 q9 vq q10 VSS sg13_lv_nmos w=0.15u l=10u
-XB15 q10 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
-XB16 vpr vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
+XB15 q10 vq q11 VSS sg13_lv_nmos w=0.15u l=10u
+XB16 q11 vq q12 VSS sg13_lv_nmos w=0.15u l=10u
+XB17 q12 vq q13 VSS sg13_lv_nmos w=0.15u l=10u
+XB18 q13 vq q14 VSS sg13_lv_nmos w=0.15u l=10u
+XB19 q14 vq q15 VSS sg13_lv_nmos w=0.15u l=10u
+XB20 q15 vq q16 VSS sg13_lv_nmos w=0.15u l=10u
+XB21 q16 vq q17 VSS sg13_lv_nmos w=0.15u l=10u
+XB22 q17 vq q18 VSS sg13_lv_nmos w=0.15u l=10u
+XB23 q18 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
+XB24 vpr vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 
 * LOG OF THE RECTIFIED CURRENT
 XS1 s1 s1 VDD VDD sg13_lv_pmos w=1u l=2u ; two-device stack halves the log slope, which doubles the detector currents
@@ -35,23 +43,31 @@ XA4 m x1 a4 VSS sg13_lv_nmos w=0.15u l=10u
 XA6 a4 x1 VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * CLASS-AB ONE-WAY OUTPUT
-* XG and the PMOS diode XD share a floor current of about 50 pA at balance, set by the vgg stack, so m
-* never floats. When the OTA pushes, XD takes the excess and XG falls to floor^2/I_tail (about 1 pA);
-* when it pulls, XG passes the whole current out of vc. XD's gate on VSS keeps m a V_SG up, where the
-* NMOS mirror XA4 still has its drain voltage.
+* XG and the PMOS diode XD share a floor current of about 40 pA at balance, set by the vgg stack, so m
+* never floats. When the OTA pushes, XD takes the excess and XG falls below 1 pA (about 2 pA at ff_hot);
+* when it pulls, XG passes the whole current out of vc. The replica XGF2 is 16 times XD, so at balance
+* XG carries a quarter of the XF1 current and XGF1 runs at four times its current density. At ff_hot XG
+* needs a V_GS near zero for the floor, and an exact replica diode then had no drain voltage and set a
+* floor several times too high.
 XG vc vgg m VSS sg13_lv_nmos w=0.3u l=10u
-XD VSS VSS m m sg13_lv_pmos w=0.5u l=4u
+XD VSS lift m m sg13_lv_pmos w=0.5u l=4u
 XGF1 vgg vgg gf VSS sg13_lv_nmos w=0.3u l=10u ; replica of XG
-XGF2 VSS VSS gf gf sg13_lv_pmos w=0.5u l=4u ; replica of XD
-XF1 vgg vpr f1 VDD sg13_lv_pmos w=0.5u l=10u ; floor, a sixth of the release diode
-XF2 f1 vpr f2 VDD sg13_lv_pmos w=0.5u l=10u
-XF3 f2 vpr f3 VDD sg13_lv_pmos w=0.5u l=10u
-XF4 f3 vpr f4 VDD sg13_lv_pmos w=0.5u l=10u
-XF5 f4 vpr f5 VDD sg13_lv_pmos w=0.5u l=10u
-XF6 f5 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
+XGF2 VSS lift gf gf sg13_lv_pmos w=8u l=4u ng=16 ; XD in 16 fingers
+XF1 vgg vpr VDD VDD sg13_lv_pmos w=0.5u l=10u ; one release unit, four times the floor
+
+* OUTPUT STAGE LIFT
+* XD and XGF2 have their gate on four PMOS diodes below VDD instead of on VSS. The node rests on VSS at
+* ss_cold and near 0.5 V at ff_hot, so m rises where the NMOS thresholds are low. With the gates on VSS
+* m stayed below 0.16 V at ff_hot, where XG still passed 35 pA in push and XA4 lost its drain voltage in pull.
+XH1 h1 h1 VDD VDD sg13_lv_pmos w=0.5u l=10u ; four release units, so 4 V_SG just exceeds VDD at ss_cold
+XH2 h2 h2 h1 h1 sg13_lv_pmos w=0.5u l=10u
+XH3 h3 h3 h2 h2 sg13_lv_pmos w=0.5u l=10u
+XH4 lift lift h3 h3 sg13_lv_pmos w=0.5u l=10u
+XK1 lift vq k1 VSS sg13_lv_nmos w=0.15u l=10u ; 1.1 nA, a copy of vq
+XK2 k1 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * RELEASE
-XR1 vc vpr r1 VDD sg13_lv_pmos w=0.5u l=10u ; 1/11 of the release diode, with the gate tunnelling of the node about 25 pA
+XR1 vc vpr r1 VDD sg13_lv_pmos w=0.5u l=10u ; 1/12 of the release diode, about 13 pA for tau_r near 200 ms
 XR2 r1 vpr r2 VDD sg13_lv_pmos w=0.5u l=10u
 XR3 r2 vpr r3 VDD sg13_lv_pmos w=0.5u l=10u
 XR4 r3 vpr r4 VDD sg13_lv_pmos w=0.5u l=10u
@@ -61,7 +77,8 @@ XR7 r6 vpr r7 VDD sg13_lv_pmos w=0.5u l=10u
 XR8 r7 vpr r8 VDD sg13_lv_pmos w=0.5u l=10u
 XR9 r8 vpr r9 VDD sg13_lv_pmos w=0.5u l=10u
 XR10 r9 vpr r10 VDD sg13_lv_pmos w=0.5u l=10u
-XR11 r10 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
+XR11 r10 vpr r11 VDD sg13_lv_pmos w=0.5u l=10u
+XR12 r11 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 XC vc VDD cap_cmim w=155u l=155u ; 36 pF
 
 * OUTPUT

@@ -19,7 +19,8 @@ VM1 vied ied 0
 VMON vmon 0 0.6
 VM2 vmon iedmon 0
 
-.tran 5u 130m
+* the release needs 190 ms of record to reach 0.7 at tau_r = 530 ms
+.tran 5u 250m
 .save v(xp.vc) i(vm1) i(vm2) v(irect)
 
 .control

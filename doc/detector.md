@@ -18,8 +18,9 @@ The input stack XS1/XS2 is two diode-connected PMOS devices in series from VDD, 
 
 The hold node vc has a 36 pF cmim to VDD and drives an identical stack XO1/XO2, whose current is mirrored by NMOS stacks of 0.3u/20u to IED and IEDMON, each output its own instance. When vc equals the input stack voltage, iED equals i_rect.
 
-- Attack. A PMOS-input OTA (1.5 to 2.8 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, and a PMOS diode XD with its gate on VSS takes the current when the OTA pushes. XG's gate vgg comes from a replica pair fed with about 50 pA from the release bias, so XG and XD share that floor current at balance and m never floats. When the OTA pushes, XG's current falls to floor^2/I_tail, about 1 pA; when it pulls, XG passes the whole current and lowers vc, which raises iED. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C. A one-way device alone let m run rail to rail and stalled the channel transient (failure note det-pd-attack-node-slew).
-- Release. A PMOS current of about 25 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps, each made of one device width (0.5 um fingers and series stacks) so that the ratio does not move with the narrow-width threshold shift.
+- Attack. A PMOS-input OTA (1.8 to 2.5 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, and a PMOS diode XD takes the current when the OTA pushes. XG's gate vgg comes from a replica pair fed by one release unit (XF1, 0.16 nA at tt). The XD replica XGF2 is 16 times XD, so at balance XG and XD share about a quarter of that current (about 40 pA at tt) and m never floats, while the XG replica XGF1 runs at four times the current density of XG. When the OTA pushes, XG's current falls to about 0.5 pA at tt and 2.3 pA at ff_hot; when it pulls, XG passes the whole current and lowers vc, which raises iED. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C. A one-way device alone let m run rail to rail and stalled the channel transient (failure note det-pd-attack-node-slew).
+- Output stage lift. XD and XGF2 have their gate on the node lift, four PMOS diodes below VDD, which a 1.1 nA copy of vq loads. At ss_cold four V_SG exceed the supply and lift rests on VSS, as the gates did before. At ff_hot lift rises to about 0.48 V and m with it, because an lv NMOS there needs a V_GS below zero for tens of picoamperes. With the gates on VSS, m stayed within 0.16 V of VSS at ff_hot, XG drew 26 to 35 pA out of vc during the release, and in pull XA4 had no drain voltage, which slowed the attack (failure note det-pd-ff-hot-output-stage).
+- Release. A PMOS current of about 13 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps (1/27, 1/8 and 1/12), each made of one device width (0.5 um fingers and series stacks) so that the ratio does not move with the narrow-width threshold shift. Because I_R goes as UT/R, tau_r goes as n R C, like tau_a. The channel's release bench reads the 63 % point of iED itself for a 10 dB fall, which comes at about 0.56 tau_r, so tau_r is set near 200 ms for a bench figure near 110 ms at tt (failure note det-pd-release-short).
 
 Between attacks vc drops by only T/2 / tau_r in log terms per half period, so the ripple of iED is below 1 % peak-to-peak at 1 kHz. At tt the settled iED is about 0.97 of the peak of the rectified current, because the attack only acts near each peak.
 
@@ -65,7 +66,7 @@ The decks are in `bench/blocks/`. They feed the bias ports from ideal current so
 - `rect_range`: one rectifier per level, 1 kHz at 10, 31.6, 100 and 250 mVpk. It prints G_ED from the 31.6 mVpk mean, the mean rectified current per level (idle current removed), its error against the line through G_ED, the half-wave imbalance and the idle current.
 - `rect_offset`: half-wave balance at 30 and 100 mVpk. Offset d and a half-wave gain mismatch e both unbalance the halves, but d does so in proportion to 1/A, so the two levels separate them.
 - `rect_coupling`: .ac from VOUT to the gate, for the coupling corner, the attenuation and the load on VOUT.
-- `pd_attack`: rectifier and detector on a tone stepped 31.6 to 100 mVpk at 40 ms and back at 60 ms, at zero crossings. tau_a_ms is the 63 % point of ln(iED), the quantity the loop acts on, and tau_a_lin_ms the 63 % point of iED itself. tau_r_ms comes from the time iED takes to fall from 0.9 to 0.7 of its 100 mVpk value.
+- `pd_attack`: rectifier and detector on a tone stepped 31.6 to 100 mVpk at 40 ms and back at 60 ms, at zero crossings. tau_a_ms is the 63 % point of ln(iED), the quantity the loop acts on, and tau_a_lin_ms the 63 % point of iED itself. tau_r_ms comes from the time iED takes to fall from 0.9 to 0.7 of its 100 mVpk value. The record is 250 ms long, so tau_r up to about 500 ms is measured.
 - `pd_track`: settled iED at 10, 31.6, 100 and 250 mVpk, one level a run on the same circuit, and its error against the line through the 100 mVpk point.
 
 Every figure is schematic and comes from `signoff sim /tmp/dev_det/dev_det.toml BENCH --corner X`, where the configuration includes `signoff/pumla.limits.toml`, lists `rectifier` and `peak_detector` as cells and adds the benches of this section.
@@ -82,23 +83,50 @@ Every figure is schematic and comes from `signoff sim /tmp/dev_det/dev_det.toml 
 | rect_range | idle current into IRECT, pA | 38 | 4.7 | 755 |
 | rect_offset | offset without mismatch, mV | -0.025 | 0.000 | 0.038 |
 | rect_offset | half-wave gain mismatch without mismatch, % | -0.32 | 0.14 | -0.49 |
-| pd_attack | iED at 31.6 mVpk, nA | 3.50 | 3.46 | 4.97 |
-| pd_attack | iED at 100 mVpk, nA | 10.37 | 10.27 | 13.03 |
-| pd_attack | tau_a from ln(iED), ms (tau_a_ms) | 2.28 | 2.74 | 1.82 |
-| pd_attack | tau_a from iED, ms (tau_a_lin_ms) | 3.25 | 3.76 | 2.70 |
-| pd_attack | tau_r, ms (tau_r_ms) | 109 | 139 | 56 |
-| pd_attack | ripple of iED at 100 mVpk, % peak-to-peak | 0.60 | 0.75 | 0.87 |
-| pd_attack | IEDMON against IED, % | -2.1 | -2.2 | -1.9 |
-| pd_track | iED at 10 / 31.6 / 100 / 250 mVpk, nA | 1.14 / 3.48 / 10.46 / 23.08 | 1.13 / 3.47 / 10.43 / 22.58 | 2.35 / 4.97 / 13.06 / 28.31 |
-| pd_track | error against the line through 100 mVpk at 10 / 31.6 / 250 mVpk, dB | +0.77 / +0.44 / -1.08 | +0.70 / +0.45 / -1.25 | +5.09 / +1.62 / -1.24 |
-
-The `pd_track` deck in the repository runs with a 4.5 us step, which gave the ss_cold column. The tt and ff_hot columns were run with a 5 us step, because at ss_cold 5 us stopped with "timestep too small", and at ff_hot so did 4.5 us in a run without the bench capacitors on the bias nodes. At tt a 4.5 us run without those capacitors agrees with the 5 us run to 0.01 nA.
-
-iED at 100 mVpk at VOUT is 10.4 nA at tt (`pd_attack`), which is the figure IEDREF should be trimmed to.
 
 Over 30 mismatch samples at tt (`signoff sim /tmp/dev_det/dev_det.toml rect_offset --corner tt --samples 30`, schematic) the offset has a mean of -1.1 mV and a sigma of 3.45 mV, so |mean| + 3 sigma is 11.5 mV. The half-wave gain mismatch has a sigma of 6.0 %. Two earlier 30-sample runs, made before the precharge switches became NMOS (which changes the random draws but not the devices that set the offset), gave 4.7 mV at tt and 4.6 mV at ff_hot. The spread between runs shows how loosely 30 samples pin sigma down.
 
-The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA, against a release current of 46 pA at its source (65x). This was a development deck, not a bench in the repository.
+The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x.
+
+## Peak detector figures
+
+The rows below come from the present peak detector with the other cells of commit d37a917, where the channel simulates the extracted VGA core and the spice options are reltol 1e-3 and trtol 0.1. Every detector figure is schematic. The channel rows are judged by `signoff sim signoff/pumla.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, with BENCH `release` or `attack`. The earlier rows are the peak detector of commit a2b503d with reltol 1e-4 and trtol 1, taken from `signoff/pending` for the attack and from development copies of the release deck.
+
+| row (bench figure) | limit | cell | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| release_time (release.tau_r_ms), ms | 50 to 200 | earlier | 49.4 | 64.7 | 55.2 |
+| release_time (release.tau_r_ms), ms | 50 to 200 | present | 110.4 | 142.9 | 68.5 |
+| attack_time_constant (attack.tau_ms), ms | 1 to 5 | earlier | 3.73 | 4.18 | 6.24 |
+| attack_time_constant (attack.tau_ms), ms | 1 to 5 | present | 3.70 | 4.21 | 3.20 |
+
+The law bench at tt (`signoff sim signoff/pumla.toml law --corner tt`) gave an exponent of 0.2559, a law error of 0.18 dB and an output change of 10.36 dB with the present cell. The operating points of the release and attack decks converge at every corner, at ss_cold through dynamic gmin stepping, and neither run printed "Transient op started". With reltol 1e-4 and trtol 1 the attack deck at ss_cold had fallen back to the transient operating point, with the earlier cell as well as with the present one.
+
+The block benches were run with `signoff sim signoff/pumla.toml pd_attack --corner tt,ss_cold,ff_hot -j 2` (and the same for `pd_track`), and at the crossed corners of the crossings notes with `python3 tools/crossings.py --bench pd_attack`.
+
+| bench | figure | tt | ss_cold | ff_hot | ss_cold_1v32 | ff_hot_1v08 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| pd_attack | iED at 31.6 mVpk, nA | 3.74 | 3.66 | 5.76 | 4.09 | 5.47 | 4.35 | 5.21 |
+| pd_attack | iED at 100 mVpk, nA | 11.34 | 11.15 | 14.54 | 12.73 | 13.15 | 13.69 | 12.41 |
+| pd_attack | tau_a from ln(iED), ms (tau_a_ms) | 2.74 | 3.20 | 2.28 | 2.68 | 3.14 | 2.25 | 3.25 |
+| pd_attack | tau_a from iED, ms (tau_a_lin_ms) | 4.18 | 4.34 | 3.27 | 4.16 | 4.20 | 3.29 | 4.30 |
+| pd_attack | tau_r, ms (tau_r_ms) | 197 | 240 | 147 | 195 | 183 | 163 | 215 |
+| pd_attack | ripple of iED at 100 mVpk, % peak-to-peak | 1.59 | 1.82 | 1.25 | 1.56 | 1.41 | 1.37 | 1.52 |
+| pd_attack | IEDMON against IED, % | -2.06 | -2.17 | -1.86 | | | | |
+| pd_track | iED at 10 / 31.6 / 100 / 250 mVpk, nA | 1.39 / 3.75 / 11.92 / 28.55 | 1.23 / 3.67 / 11.88 / 27.60 | 3.47 / 5.77 / 14.98 / 35.04 | | | | |
+| pd_track | error against the line through 100 mVpk at 10 / 31.6 / 250 mVpk, dB | +1.35 / -0.04 / -0.37 | +0.32 / -0.20 / -0.64 | +7.30 / +1.72 / -0.58 | | | | |
+
+With the earlier cell, pd_attack gave tau_a_ms of 2.77, 3.17 and 4.21 ms at tt, ss_cold and ff_hot, and 4.81 and 5.68 ms at ff_hot_1v08 and ff_hot_rc_high, where iED did not fall to 0.7 of its level within the record. pd_track at ff_hot read +9.22 dB at 10 mVpk with the earlier cell and +7.30 dB with the present one, and both cells agree within 0.15 dB at tt (development copies of the deck). The remaining error at ff_hot at low levels comes from the rectifier's idle current and the attack OTA's systematic offset there.
+
+The currents on vc in the release state come from an operating point of a probed copy of the cell (development deck) with 5 nA drawn from IRECT, vc held 60 mV below the log node, and IB_PD from a source that follows UT/R.
+
+| quantity | tt | ss_cold | ff_hot | ff_hot_1v08 | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| release current into vc, pA | 12.8 | 10.3 | 21.1 | 19.2 | 18.4 |
+| XG current out of vc, pA | 0.51 | 0.10 | 2.3 | 3.3 | 2.4 |
+| XG current out of vc with the earlier cell, pA | 1.4 | 0.27 | 35 | 36 | 42 |
+| release current with the earlier cell, pA | 28.6 | 22.8 | 46.3 | 41.9 | 40.2 |
+| lift, V | 0.068 | 0.002 | 0.476 | 0.255 | 0.499 |
+| m in push, V | 0.333 | 0.338 | 0.633 | 0.405 | 0.645 |
 
 ## Departures from the plan
 
@@ -109,10 +137,12 @@ The vc node leakage was checked at ff_hot on a copy of the peak detector whose r
 ## Open items
 
 - The rectifier's input-referred offset has a sigma of 3.5 to 4.7 mV over 30 samples, so |mean| + 3 sigma is about 11 to 16 mV against the plan's 3 mV. Sizing cannot reach it, because the attenuator multiplies every gate offset by 6 (see the failure note on offset). An offset-cancelling scheme is needed, and none has been built.
-- At ff_hot the rectifier passes 0.75 nA into IRECT with no signal (`rect_range`). That floor bends the law at ff_hot: iED reads 5.1 dB high at 10 mVpk and 1.6 dB high at 31.6 mVpk against the line through 100 mVpk. The leakage comes from the NMOS output mirrors near V_GS = 0.
+- At ff_hot the rectifier passes 0.75 nA into IRECT with no signal (`rect_range`). That floor bends the law at ff_hot: iED reads 7.3 dB high at 10 mVpk and 1.7 dB high at 31.6 mVpk against the line through 100 mVpk (`pd_track`). The leakage comes from the NMOS output mirrors near V_GS = 0.
 - The half-wave gain mismatch is about 6 % at one sigma (tt, 30 samples). Because the detector holds the larger half-wave, it reads as a level error of about 3 % rather than as an offset.
 - At 250 mVpk the mean is 0.82 dB (tt) and 0.99 dB (ss_cold) low, close to the 1 dB limit.
 - The gate tunnelling of the input pair through the pseudo-resistors moves the gate bias by several tens of millivolts at ss_cold. Its mismatch is not in the kit's mismatch model, so it is not in the offset figure.
 - The vc leakage check is not a bench in the repository yet.
-- The transients are fragile at ss_cold. `pd_track` stops with "timestep too small" on the bias diode nodes at some step settings (see the note under the results table). The operating point of the joined cells does not converge on its own (ngspice falls back to a transient operating point), because the floating gates and the hold node are held only by teraohm paths.
-- Not run: mismatch on the peak detector, supply and temperature sweeps within a corner, noise, and the channel-level attack bench.
+- The transients are fragile at ss_cold. `pd_track` stopped with "timestep too small" on the bias diode nodes at some step settings on the first cut. With reltol 1e-4 and trtol 1 the release deck stopped at the first zero crossing at ss_cold in some copies (failure note det-pd-ss-cold-zero-crossing). The operating point of the joined cells does not converge on its own (ngspice falls back to a transient operating point), because the floating gates and the hold node are held only by teraohm paths.
+- The release current at ff_hot is 1.65 times its tt value against 1.27 for IB_PD. The vq diode sits at 58 mV (2 UT) at ff_hot, so its output stack runs saturated against a diode that is not, which we estimate raises the current by about 16 %. release_time at ff_hot is 68.5 ms against the 50 ms limit.
+- XG still takes 2 to 3 pA from vc during the release at ff_hot and the fast, hot crossings, 11 to 17 % of the release current there.
+- Not run: mismatch on the peak detector, supply and temperature sweeps within a corner, and noise.
