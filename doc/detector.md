@@ -99,7 +99,7 @@ The rows below come from the present peak detector with the other cells of commi
 | attack_time_constant (attack.tau_ms), ms | 1 to 5 | earlier | 3.73 | 4.18 | 6.24 |
 | attack_time_constant (attack.tau_ms), ms | 1 to 5 | present | 3.70 | 4.21 | 3.20 |
 
-The law bench at tt (`signoff sim signoff/pumla.toml law --corner tt`) gave an exponent of 0.2559, a law error of 0.18 dB and an output change of 10.36 dB with the present cell. The operating points of the release and attack decks converge at every corner, at ss_cold through dynamic gmin stepping, and neither run printed "Transient op started". With reltol 1e-4 and trtol 1 the attack deck at ss_cold had fallen back to the transient operating point, with the earlier cell as well as with the present one.
+The law bench at tt (`signoff sim signoff/pumla.toml law --corner tt`) gave an exponent of 0.2559, a law error of 0.18 dB and an output change of 10.36 dB with the present cell, and the step bench at tt a ratio spread of 0.052 dB and a dip of 0.022 dB. The operating points of the release and attack decks converge at every corner, at ss_cold through dynamic gmin stepping, and neither run printed "Transient op started". With reltol 1e-4 and trtol 1 the attack deck at ss_cold had fallen back to the transient operating point, with the earlier cell as well as with the present one.
 
 The block benches were run with `signoff sim signoff/pumla.toml pd_attack --corner tt,ss_cold,ff_hot -j 2` (and the same for `pd_track`), and at the crossed corners of the crossings notes with `python3 tools/crossings.py --bench pd_attack`.
 
