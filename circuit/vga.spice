@@ -16,7 +16,7 @@ XMTS SRVN IGM VSS VSS sg13_lv_nmos w=0.8u l=8u ; I_G/10 for the servo
 * GATE BIAS
 * IB_VGA runs through the pseudo-resistor replica first, so the port sits one replica VGS above the
 * gate bias VGB and every element passes 30 nA times its W/L over the replica's.
-XNPR IB_VGA IB_VGA VGB VSS sg13_lv_nmos w=10u l=2u ; W/L 5, denser replicas do not converge at ss_cold
+XNPR IB_VGA IB_VGA VGB VSS sg13_lv_nmos w=20u l=2u ; W/L 10, 6 pA an element, which halves their noise at the gates
 XMB1 VGB VGB NB VSS sg13_lv_nmos w=0.3u l=16u ; VGB is one pair VGS above the tail
 XMB0 NB NB VSS VSS sg13_lv_nmos w=4u l=4u
 XMBS SRVN NB VSS VSS sg13_lv_nmos w=5u l=4u ; constant servo part, 37 nA, sets the crossover at one unit
@@ -36,7 +36,7 @@ XMNB VCN VCN VSS VSS sg13_lv_nmos w=0.5u l=50u
 XMBP PC2 NB VSS VSS sg13_lv_nmos w=4u l=4u
 XMPD PC2 PC2 VDD VDD sg13_lv_pmos w=1u l=4u
 XMPC VC2 PC2 VDD VDD sg13_lv_pmos w=1u l=4u
-XNC2 VC2 VC2 NC1 VSS sg13_lv_nmos w=4u l=2u
+XNC2 VC2 VC2 NC1 VSS sg13_lv_nmos w=28u l=2u ; sparse, so the drains sit near the gates and the degenerated mirrors keep their headroom at ss_cold
 XNC1 NC1 NC1 NC0 VSS sg13_lv_nmos w=0.3u l=16u ; copy of the VGB stack
 XNC0 NC0 NC0 VSS VSS sg13_lv_nmos w=4u l=4u
 
@@ -76,17 +76,28 @@ XK2 A2 VC2 K2 VSS sg13_lv_nmos w=16u l=1u
 
 * GM1 OUTPUT MIRRORS
 XP1C A1 VCP Q1 VDD sg13_lv_pmos w=16u l=2u
-XP1D Q1 A1 VDD VDD sg13_lv_pmos w=8u l=4u ; moderate inversion at the clamp for lower noise
-XP1O R1 A1 VDD VDD sg13_lv_pmos w=8u l=4u
+XP1D Q1 A1 D1 VDD sg13_lv_pmos w=8u l=4u ; moderate inversion at the clamp for lower noise
+XP1O R1 A1 D2 VDD sg13_lv_pmos w=8u l=4u
 XP1K VOUT VCP R1 VDD sg13_lv_pmos w=16u l=2u
 XP2C A2 VCP Q2 VDD sg13_lv_pmos w=16u l=2u
-XP2D Q2 A2 VDD VDD sg13_lv_pmos w=8u l=4u
-XP2O R2 A2 VDD VDD sg13_lv_pmos w=8u l=4u
+XP2D Q2 A2 D3 VDD sg13_lv_pmos w=8u l=4u
+XP2O R2 A2 D4 VDD sg13_lv_pmos w=8u l=4u
 XP2K F1 VCP R2 VDD sg13_lv_pmos w=16u l=2u
 XN1C F1 VCN F2 VSS sg13_lv_nmos w=16u l=2u
-XN1D F2 F1 VSS VSS sg13_lv_nmos w=4u l=8u
-XN1O F3 F1 VSS VSS sg13_lv_nmos w=4u l=8u
+XN1D F2 F1 E1 VSS sg13_lv_nmos w=4u l=8u
+XN1O F3 F1 E2 VSS sg13_lv_nmos w=4u l=8u
 XN1K VOUT VCN F3 VSS sg13_lv_nmos w=16u l=2u
+
+* MIRROR DEGENERATION
+* Gm1's mirrors carry the full tail current, so at the clamp they were most of the input noise.
+* Triode devices in their sources cut it. A triode MOS moved 11 % over the corners against 19 % for
+* rppd, and it draws as one more device in the row.
+XRD1 D1 VSS VDD VDD sg13_lv_pmos w=1u l=8u ; about 100 kOhm, 0.1 V at the clamp
+XRD2 D2 VSS VDD VDD sg13_lv_pmos w=1u l=8u
+XRD3 D3 VSS VDD VDD sg13_lv_pmos w=1u l=8u
+XRD4 D4 VSS VDD VDD sg13_lv_pmos w=1u l=8u
+XRE1 E1 VDD VSS VSS sg13_lv_nmos w=0.5u l=24u ; about 150 kOhm
+XRE2 E2 VDD VSS VSS sg13_lv_nmos w=0.5u l=24u
 
 * GM2 TAIL
 XMR1 IREF2 IREF2 VSS VSS sg13_lv_nmos w=4u l=8u

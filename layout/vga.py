@@ -88,15 +88,15 @@ def interleave(first, second):
 
 # OUTPUT MIRRORS, INTERDIGITATED
 nmos_mirrors = (
-    interleave(n(2, 8, "F2", "F1", "VSS"), n(2, 8, "F3", "F1", "VSS"))
+    interleave(n(2, 8, "F2", "F1", "E1"), n(2, 8, "F3", "F1", "E2"))
     + interleave(n(4, 2, "F1", "VCN", "F2", fingers=2), n(4, 2, "VOUT", "VCN", "F3", fingers=2))
     + interleave(n(1, 8, "H2", "H1", "VSS"), n(1, 8, "H3", "H1", "VSS"))
     + interleave(n(2, 1, "H1", "VCN", "H2"), n(2, 1, "VOUT", "VCN", "H3"))
 )
 pmos_mirrors = (
-    interleave(p(4, 4, "Q1", "A1", "VDD"), p(4, 4, "R1", "A1", "VDD"))
+    interleave(p(4, 4, "Q1", "A1", "D1"), p(4, 4, "R1", "A1", "D2"))
     + interleave(p(4, 2, "A1", "VCP", "Q1", fingers=2), p(4, 2, "VOUT", "VCP", "R1", fingers=2))
-    + interleave(p(4, 4, "Q2", "A2", "VDD"), p(4, 4, "R2", "A2", "VDD"))
+    + interleave(p(4, 4, "Q2", "A2", "D3"), p(4, 4, "R2", "A2", "D4"))
     + interleave(p(4, 2, "A2", "VCP", "Q2", fingers=2), p(4, 2, "F1", "VCP", "R2", fingers=2))
     + interleave(p(2, 8, "Q3", "B1", "VDD"), p(2, 8, "R3", "B1", "VDD"))
     + interleave(p(2, 1, "B1", "VCP", "Q3"), p(2, 1, "VOUT", "VCP", "R3"))
@@ -120,6 +120,8 @@ pmos_bias = [
     p(2, 4, "SRVN", "SRVN", "VDD"), p(2, 4, "ISRV", "SRVN", "VDD"),
     p(1, 8, "GCS", "GCS", "VDD"), p(1, 8, "GCD", "GCS", "VDD"),
     p(1, 2, "GPD", "GPD", "VCM"), p(1, 8, "VC3", "GCS", "VDD"),
+    p(1, 8, "D1", "VSS", "VDD"), p(1, 8, "D2", "VSS", "VDD"),
+    p(1, 8, "D3", "VSS", "VDD"), p(1, 8, "D4", "VSS", "VDD"),
 ]
 
 # PSEUDO-RESISTOR STACKS
@@ -173,12 +175,13 @@ slices = [
         n(0.4, 4, "VCM", "NB", "VSS"),
     ]),
     (r1n_lower + [
-        n(0.5, 50, "VCN", "VCN", "VSS"), n(4, 4, "PC2", "NB", "VSS"), n(2, 2, "VC2", "VC2", "NC1", fingers=2),
+        n(0.5, 50, "VCN", "VCN", "VSS"), n(4, 4, "PC2", "NB", "VSS"), n(7, 2, "VC2", "VC2", "NC1", fingers=4),
         n(4, 4, "NC0", "NC0", "VSS"), n(1, 2, "GCD", "GCD", "VCM"),
     ], r1n_upper + [
         n(4, 4, "IG", "IG", "IGM"), n(4, 4, "IG", "IG", "IGM"),
         n(4, 8, "IGM", "IGM", "VSS"), n(4, 8, "IGM", "IGM", "VSS"),
-        n(0.8, 8, "SRVN", "IGM", "VSS"), n(5, 2, "IB_VGA", "IB_VGA", "VGB", fingers=2),
+        n(0.8, 8, "SRVN", "IGM", "VSS"), n(10, 2, "IB_VGA", "IB_VGA", "VGB", fingers=2),
+        n(0.5, 24, "E1", "VDD", "VSS"), n(0.5, 24, "E2", "VDD", "VSS"),
     ]),
     (r2_lower, r2_upper),
     (gm1 + gm_cascodes + tails + gm2 + nmos_mirrors, pmos_mirrors + pmos_bias),
