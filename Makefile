@@ -17,10 +17,14 @@ layout:
 		{ echo "layout: PYTHON_EXE is not set to a Python with the klayout module" >&2; exit 1; }
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/vga.py
 
+# The configurations run side by side, because the VGA core's run is short and fits beside the channel's.
 signoff: layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "PENDING (signoff/pending)"
-	@cat signoff/pending
+	@mkdir -p build
+	@status=0; pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
 
 # The channel's main job at typical: the 1 to 100 mVpk sweep as a table.
 law:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by passes that saw only the specification and the plan. A second review of the plan added five cases (S1 to S5), and a review of the first transistor cut added C1 to C9, measured on the channel as it landed. The table carries every finding with its fix and the bench or run that covers it. The status column says where each stands now and names the bench that gave its figure (run as `signoff sim signoff/pumla.toml BENCH --corner CORNER`); every figure is from the schematic. Block-bench figures marked first cut were taken before the channel bring-up changed the rectifier, the detector's attack output, Gm2's gate networks and the servo, and were not run again.
+The plan was reviewed before design by passes that saw only the specification and the plan. A second review of the plan added five cases (S1 to S5), and a review of the first transistor cut added C1 to C9, measured on the channel as it landed. The table carries every finding with its fix and the bench or run that covers it. The status column says where each stands now and names the bench that gave its figure (run as `signoff sim signoff/pumla.toml BENCH --corner CORNER`); figures of the channel benches in the signoff run at 4db1b7d simulate the extracted VGA core with the other blocks from their schematics, and other figures are from the schematic. Block-bench figures marked first cut were taken before the channel bring-up changed the rectifier, the detector's attack output, Gm2's gate networks and the servo, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The plan was reviewed before design by passes that saw only the specification an
      - medium
      - A downward-step bench with the loop open prints the release time constant, held to 50 to 200 ms.
      - release_time row (project) at every corner
-     - fixed: release bench and project row built; tau_r 109, 139 and 56 ms at tt, ss_cold and ff_hot (pd_attack); the CI release bench stops with a time-step fault
+     - met: release 110.4, 142.9 and 68.5 ms at tt, ss_cold and ff_hot (release bench, signoff run at 4db1b7d); the attack floor no longer draws on the hold node at fast, hot corners (det-pd-ff-hot-output-stage)
    * - S5
      - With Gm2 capacitively coupled, the servo loop has nearly two integrators at low gain. Its margin was measured only at the clamp.
      - medium
@@ -132,25 +132,25 @@ The plan was reviewed before design by passes that saw only the specification an
      - high
      - Class-AB split in the rectifier, a floor current at the attack output, a preset of the hold node.
      - law and step benches at tt run whole records
-     - split and floor fixed (failure notes det-rect-class-b-zero-crossing, det-pd-attack-node-slew); the law bench runs every level whole at tt; the preset is not built (det-pd-preset)
+     - split and floor fixed (det-rect-class-b-zero-crossing, det-pd-attack-node-slew); the law and step benches run every level whole at every corner (signoff run at 4db1b7d); the preset is not built (det-pd-preset)
    * - C2
      - VOUT sat 200 mV below VCM for 8 ms and the servo's hold node did not move.
      - high
      - VOUT within 40 mV of VCM within 10 ms of PRE's fall, at every corner with mismatch.
      - output_offset row; channel_startup bench
-     - changed: Gm2 holds VOUT's DC and the servo is proportional (vga-servo-operating-point); the rows are in the pending list
+     - output_offset met: 90 tt states from -12.2 to 5.0 mV at forced 1x, 8x and the clamp (offset bench, 30 samples, signoff run at 4db1b7d); channel_startup not rerun since this session's changes
    * - C3
      - The detector read VOUT's DC drift as level and the gain fell while the tone was 30 mVpk.
      - high
      - C2 first.
      - law_error and output_change rows
-     - fixed at tt: with the complementary stacks VOUT's DC moves -13 to -28 mV from 10 to 100 mVpk, and law_error is 0.19 dB at tt (law bench)
+     - fixed: law_error 0.19, 0.74 and 0.51 dB at tt, ss_cold and ff_hot (law bench, signoff run at 4db1b7d); output_change misses at ff_hot (12.89 dB) for another cause, the rectifier's idle current
    * - C4
      - The DC operating point failed in every channel bench and ngspice fell back to a transient point.
      - high
      - Every node has a DC path; small-signal benches start from a converged point.
      - logs of the noise, stability, gainsteps and offset benches
-     - fixed at tt and ff_hot (channel-operating-point); open at ss_cold, where the whole channel still falls back
+     - fixed: with reltol = 1e-3 and trtol = 0.1 every operating point of the signoff run at 4db1b7d converged, at every corner and sample (channel-operating-point); at forced 1x at ss_cold the AC solution of the stability deck with the extracted core is not usable, so vga_feedback_margin stays pending there
    * - C5
      - Block benches carried a 10 MOhm and 1 TH aid, so blocks passed alone while the channel had no DC state.
      - medium
@@ -162,13 +162,13 @@ The plan was reviewed before design by passes that saw only the specification an
      - medium
      - At the cause: mirror area and gm/ID, degeneration, A1.
      - input_noise row; dr stretch row
-     - open, not worked on yet
+     - pending: 35.5, 32.5 and 47.4 uVrms at tt, ss_cold and ff_hot (noise bench, extracted core, signoff run at 4db1b7d), from 91 uVrms at tt; causes and three attempts in servo-vcm-noise, vga-gm1-mirror-noise and doc/attempts/input-noise.md
    * - C7
      - The clamp gain was 2.2 dB short, so 1 mVpk was clamp-limited.
      - medium
      - Clamp gain at least 1 dB above the 1 mVpk need at every corner.
      - law_error row; vga_gain block bench
-     - open, not worked on yet; at tt the 1 mVpk point sits on the fitted law (law_error 0.19 dB)
+     - open: the clamp gain is 32.9 dB at tt and 29.3 dB at ff_hot (noise bench, schematic core, development deck); at ff_hot the 1 mVpk point is set by the rectifier's idle current rather than the clamp (doc/attempts/output-change.md)
    * - C8
      - Rectifier offset 11.5 mV at 3 sigma against 3 mV.
      - medium
@@ -180,4 +180,4 @@ The plan was reviewed before design by passes that saw only the specification an
      - low
      - Mismatch rows on short benches; CI within 30 min.
      - CI wall time in its log
-     - open: ``.ci/run`` on a clean clone of commit 521be04 took 1802 s, set by the ss_cold law and step runs, which reach signoff's 30-minute limit from a transient fallback point
+     - the whole channel run took 20.6 min and the core's 1.9 min on a clean export of 4db1b7d (doc/cpu_time.md); ``make check`` runs the two side by side; the CI wall time of the closing run is in the closing note

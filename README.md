@@ -27,33 +27,35 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one a file. The ch
 
 ## Results
 
-Figures from the whole `signoff run signoff/pumla.toml` in the work tree at commit b8a5515 (2026-12-23, 30.5 min wall on 8 cores). Every figure is from the schematic; no layout is extracted yet, so the rows that the specification judges extracted (THD, noise) are schematic figures here. "fallback" means that ngspice found no DC operating point and fell back to a transient one, so the figure is not a valid result.
+Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff/vga.toml` on a clean export of commit 4db1b7d (2026-12-23, 20.6 and 1.9 min wall on 8 cores, run one after the other). The channel rows simulate the extracted VGA core with every other block from its schematic ("extracted core" below). The vga row simulates the extracted core alone. Every operating point of the run converged; none came from ngspice's transient fallback.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| law_exponent_typ | 0.22 to 0.28 | 0.258 | | | met |
-| law_error | at most 1 dB | 0.19 | fallback, past time limit | 0.17 | pending |
-| output_change | 8 to 12 dB | 10.44 | fallback, past time limit | 13.18 | pending |
-| step_ratio_spread | at most 1 dB | 0.017 | fallback, past time limit | 0.55 | pending |
-| step_dip | at most 1 dB | 0.020 | fallback, past time limit | 0.007 | pending |
-| attack_time_constant | 1 to 5 ms | 3.73 | 4.18 | 6.24 | pending |
-| thd_100mv (extracted) | at most -40 dBc | -39.3 | fallback | -18.1 | pending |
-| input_noise (extracted) | at most 30 uVrms | 91 | fallback | 158 | pending |
-| gain_step_6db, 3 sigma of 30 | 5 to 7 dB | 5.53 to 6.28 (29 samples), one fallback | fallback | 5.14 to 5.78 | pending |
-| gain_step_12db, 3 sigma of 30 | 11 to 13 dB | 11.51 to 12.15 (29 samples), one fallback | fallback | 10.59 to 11.61 | pending |
-| gain_step_18db, 3 sigma of 30 | 17 to 19 dB | 17.42 to 18.04 (29 samples), one fallback | fallback | 15.78 to 17.68 | pending |
-| supply_current | at most 12 uA | 5.46 | | | met |
-| vga_feedback_margin | at least 60 deg | 90.1, 87.3 | run void | run void | pending |
-| controller_feedback_margin | at least 60 deg | 90.2, 90.1, 90.7 | run void | no crossover at 3 nA | pending |
-| servo_margin | at least 60 deg | 129.5, 148.9 | fallback | run void | pending |
-| reference_startup | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
-| release_time (project) | 50 to 200 ms | 49.4 | time-step fault | 55.2 | pending |
-| output_offset (project), 30 samples | within 40 mV | 88 of 90 within 15 mV, two fallbacks | | | pending |
+| law_exponent_typ (extracted core) | 0.22 to 0.28 at tt | 0.253 | 0.234 | 0.317 | met |
+| law_error (extracted core) | at most 1 dB | 0.19 | 0.74 | 0.51 | met |
+| output_change (extracted core) | 8 to 12 dB | 10.22 | 9.07 | 12.89 | pending |
+| step_ratio_spread (extracted core) | at most 1 dB | 0.066 | 0.045 | 0.213 | met |
+| step_dip (extracted core) | at most 1 dB | 0.033 | 0.015 | 0.352 | met |
+| attack_time_constant (extracted core) | 1 to 5 ms | 3.71 | 4.22 | 2.84 | met |
+| thd_100mv (extracted core) | at most -40 dBc | -40.87 | -39.70 | -33.07 | pending |
+| input_noise (extracted core) | at most 30 uVrms | 35.5 | 32.5 | 47.4 | pending |
+| gain_step_6db, 30 samples (extracted core) | 5 to 7 dB at 3 sigma | 5.59 to 6.27 | 5.62 to 6.39 | 5.25 to 5.82 | met |
+| gain_step_12db, 30 samples (extracted core) | 11 to 13 dB at 3 sigma | 11.68 to 12.14 | 11.74 to 12.28 | 11.11 to 11.50 | met |
+| gain_step_18db, 30 samples (extracted core) | 17 to 19 dB at 3 sigma | 17.59 to 18.11 | 17.67 to 18.28 | 16.93 to 17.32 | pending |
+| supply_current (extracted core) | at most 12 uA at tt | 5.41 | | | met |
+| vga_feedback_margin (extracted core) | at least 60 deg | 101.5, 88.7 | 118.5, no usable AC solution | 93.3, 89.0 | pending |
+| controller_feedback_margin (schematic) | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
+| servo_margin (extracted core) | at least 60 deg | 130.1, 150.3 | 133.0, 157.9 | 126.8, 143.1 | met |
+| reference_startup (schematic) | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
+| release_time (project, schematic) | 50 to 200 ms | 110.4 | 142.9 | 68.5 | met |
+| output_offset (project, 30 samples, extracted core) | within 40 mV at tt | -12.2 to 5.0 | | | met |
+| vga_thd_100mv (core alone, extracted) | at most -40 dBc | -46.3 | -40.4 | -41.6 | met |
+| dynamic_range (stretch row, extracted core) | | 66.2 dB | not measured | not measured | note |
 | model_agreement, sequencer rows | | not built | | | pending |
 
-Margins are given for the clamp and the forced 1x state (VGA and servo) and for iED of 3, 10 and 30 nA (controller). "run void" means that another loop's measure failed in the same deck run, so signoff takes no figure from it. The verdict of the run is SIGNOFF OPEN: everything that failed stands in the pending list. Only SIGNOFF PASS is signed off.
+The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). At forced 1x at ss_cold the AC solution of the channel with the extracted core is not usable, so no margin is claimed there; the schematic core gives 89.1 deg in the same state. dynamic_range is a stretch row: at ss_cold and ff_hot the THD at the smallest input of its bench is already above -40 dBc. The verdict of both runs is SIGNOFF OPEN once `signoff/pending` holds exactly the rows above that are not met. Only SIGNOFF PASS is signed off.
 
-The channel compresses a 1 kHz tone at tt in its own deck (`make law`): 1, 2, 5, 10, 20, 50 and 100 mVpk give 27.0, 33.2, 42.5, 50.7, 60.1, 75.1 and 89.9 mVpk at VOUT. It has a DC operating point at tt and ff_hot, and its records run whole there. At ss_cold the whole channel still has no DC operating point, although its parts converge there. The power-up deck does not settle yet. The failure notes in `doc/failures/` give the causes and the fixes.
+The channel compresses a 1 kHz tone at every corner in its own deck (`make law`): 1, 2, 5, 10, 20, 50 and 100 mVpk give 26.4 to 85.7 mVpk at tt, 23.6 to 67.0 mVpk at ss_cold and 20.1 to 88.7 mVpk at ff_hot. The power-up deck was not rerun after this session's changes. The failure notes in `doc/failures/` give the causes and fixes met on the way, and `doc/attempts/` the recorded attempts on the rows that stay open.
 
 ## Use
 
@@ -73,4 +75,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Open items
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. The not-yet-built parts are the VGA core layout with its DRC, LVS and extraction (and its kind-analog configuration `signoff/vga.toml`, whose one row waits for it), the real-number SystemVerilog model and its agreement bench, the test-mode sequencer with its bench, reset test and flow, the sequence bench in ngspice, the detector preset and the planted faults.
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. The not-yet-built parts are the real-number SystemVerilog model and its agreement bench, the test-mode sequencer with its bench, reset test and flow, the sequence bench in ngspice, the detector preset, and the model and logic faults. Two planted faults are built and caught: the bias start-up injector on the wrong node (reference_startup) and a drain of the Gm1 doublet wired to the other branch in the layout script (LVS).

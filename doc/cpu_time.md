@@ -1,22 +1,22 @@
 # Bench run times
 
-Each ngspice run is single-threaded, so its wall time is close to its CPU time when the cores are not oversubscribed. The figures below are the time from a run's deck being written to its log being last written, in the whole `signoff run signoff/pumla.toml` at commit b8a5515 in the work tree (8 cores, schematic). During that run one more ngspice run (the power-up deck) shared the cores, so the times are a little long. For gainsteps and offset the time is the median of one mismatch sample.
+Each ngspice run is single-threaded, so its wall time is close to its CPU time when the cores are not oversubscribed. The figures below are the time from a run's deck being written to its log being last written, in the whole `signoff run signoff/pumla.toml` on a clean export of commit 4db1b7d (8 cores, extracted VGA core, spice options reltol = 1e-3, vntol = 10 uV, trtol = 0.1). Other development runs shared the machine during that run, so the times are a little long. For gainsteps and offset the time is the median of the 30 mismatch samples.
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) | note |
 |---|---|---|---|---|
-| law | 365 | killed at 1800 | 331 | ss_cold runs from a transient fallback point |
-| step | 284 | killed at 1800 | 254 | ss_cold runs from a transient fallback point |
-| thd | 92 | 437 | 87 | |
-| noise | 15 | 22 | 14 | |
-| dr | 329 | 1229 | 301 | its post stops: THD at the smallest level is above -40 dBc |
-| attack | 210 | 180 | 66 | |
-| supply | 35 | | | tt only |
-| stability | 49 | 62 | 42 | seven operating points, one circuit each |
-| startup (reference) | 5 | 4 | 5 | |
-| release | 71 | 2 | 57 | ss_cold stops with a time-step fault |
-| gainsteps (one sample) | 49 | 91 | 38 | four operating points |
-| offset (one sample) | 28 | | | tt only; three operating points |
+| law | 396 | 410 | 294 | seven levels |
+| step | 320 | 328 | 240 | three steps |
+| thd | 108 | 110 | 86 | |
+| noise | 12 | 13 | 11 | |
+| dr | 282 | 318 | 217 | stretch row only |
+| attack | 192 | 175 | 78 | |
+| supply | 46 | | | tt only |
+| stability | 53 | 60 | 49 | seven operating points, one circuit each |
+| startup (reference) | 4 | 5 | 5 | |
+| release | 85 | 122 | 68 | |
+| gainsteps (one sample) | 43 | 61 | 46 | four operating points |
+| offset (one sample) | 33 | | | tt only; three operating points |
 
-The whole run took 30.5 min of wall time and 219 CPU min. The ss_cold law and step runs, which signoff stops at its 30-minute limit, set the wall time; everything else had finished after about 28 min. A finished channel transient at tt costs about 1.2 s of CPU per millisecond of a 1 kHz record with trtol = 1.
+The channel run took 20.6 min of wall time and 161 CPU min, and the VGA core's run 1.9 min. Since every ss_cold operating point now converges, the ss_cold records take about as long as the tt ones, where before they ran from a transient fallback point into signoff's 30-minute limit. reltol = 1e-3 with trtol = 0.1 also made the law bench at tt about three times faster than reltol = 1e-4 with trtol = 1, at the same figures within 0.03 dB (channel-operating-point). `make check` runs the two configurations side by side.
 
-The channel power-up deck (`signoff sim signoff/pumla.toml channel_startup --corner tt`, two channels, 90 ms) took about 24 min; no row uses it, so CI does not run it.
+The channel power-up deck (`signoff sim signoff/pumla.toml channel_startup --corner tt`, two channels, 90 ms) took about 24 min before this session's changes and was not rerun; no row uses it, so CI does not run it.

@@ -81,9 +81,21 @@ The reference starts on both ramps at every crossing, and IREF2 stays between th
 
 ## Breaks
 
-- **No tau_r from pd_attack at ff_hot_1v08 and ff_hot_rc_high.** The measure `trb` fails, because iED has not fallen to 0.7 of its 100 mVpk level by the end of the 130 ms record. Copies of these two runs with a 330 ms record (development decks, not in the repository) give tau_r = 216 ms at ff_hot_1v08 and 629 ms at ff_hot_rc_high, against 157 ms at ff_hot and 89 ms at tt. The release should follow R C as the attack does, yet tau_a grows only by 1.14 and 1.35 times over ff_hot while tau_r grows by 1.4 and 4.0 times. In probed copies of the ff_hot and ff_hot_rc_high runs, averaged over 100 to 110 ms, the release stack XR1 to XR11 delivered 45.8 and 39.6 pA into vc, but the attack device XG still drew 25.7 and 27.6 pA out of it. The detector notes expect XG to fall to about 1 pA while the OTA pushes. Only 20 and 12 pA are left to charge the 36 pF, so the release looks to be set by the current through XG at fast, hot corners rather than by the release bias. The same current already lengthens tau_r at ff_hot, where XG takes more than half of the release current. Note that release_time (50 to 200 ms) is judged on the channel release bench, which was not run here.
-- **Attack of 5.68 ms from pd_attack at ff_hot_rc_high.** This is above the 5 ms limit of attack_time_constant, which is judged on the channel attack bench and already misses at ff_hot (signoff/pending). Fast MOS already slow the attack (4.21 ms at ff_hot against 3.17 ms at ss_cold), and high passives add to it, so this crossing is the slowest case of those run.
-- **No DC operating point for supply at ss_cold_1v32.** Dynamic gmin, true gmin and source stepping all fail, and ngspice continues from its transient fallback point. The 30 ms transient then took 1201 s against 43 s at tt, and the 6.55 uA it printed rests on that fallback point, so we do not trust it. At 9677097 the run behaves the same way (1086 s, 6.55 uA). At the sign-off corner ss_cold the same bench stopped at 0.21 ms with "timestep too small" at node vin at 35f1de1, and ran to the end from a fallback point at 9677097. At ss_cold_rc_low the operating point converges at both commits and the run takes about a minute. At 1.08 V and slow, cold MOS the outcome depends on the passives alone, since ss_cold (high rppd and cmim) fails and ss_cold_rc_low (low) converges. This is the channel operating-point item already listed in signoff/pending.
+The first three breaks below were met at 35f1de1 and 9677097. We ran `make crossings` again at 4db1b7d, with the present peak detector, the present VGA core and the spice options reltol = 1e-3, vntol = 10 uV and trtol = 0.1 of signoff/pumla.toml (schematic, as before).
+
+- **No tau_r from pd_attack at ff_hot_1v08 and ff_hot_rc_high** (resolved). The attack device XG drew 26 to 28 pA out of the hold node during the release, because its PMOS diode XD had its gate on VSS and the replica set the floor several times too high at fast, hot corners (det-pd-ff-hot-output-stage). At 4db1b7d pd_attack gives tau_r = 183 and 215 ms there, against 147 ms at ff_hot and 197 ms at tt.
+- **Attack of 5.68 ms from pd_attack at ff_hot_rc_high** (resolved by the same change). At 4db1b7d tau_a is 3.25 ms there and 3.14 ms at ff_hot_1v08.
+- **No DC operating point for supply at ss_cold_1v32** (resolved). The cause was the solver tolerance (channel-operating-point). At 4db1b7d the operating point converges and the run takes 40 s, giving 4.31 uA.
+- **mux_steps stops at ss_cold_1v32** (open, 4db1b7d). ngspice stops with "timestep too small" at node ibm at 2.0005 ms, the edge on which GSEL0 rises. It ran at 35f1de1. The same deck runs to the end with reltol = 1e-4 and trtol = 1, with reltol = 1e-3 and trtol = 1, and with reltol = 1e-3, trtol = 0.1 and no vntol, and gives the same step18_db = 18.06 dB as ss_cold_rc_low. So the stop comes from one combination of solver tolerances at one switching edge, not from the mux. A 20 fF wire load on ibm, as the channel top has, did not help. At the three sign-off corners mux_steps runs with the present options.
+
+| bench | figure | ss_cold_1v32 | ff_hot_1v08 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| pd_attack | tau_a_ms | 2.68 | 3.14 | 2.25 | 3.25 |
+| pd_attack | tau_r_ms | 195.4 | 183.4 | 163.1 | 215.2 |
+| vga_noise | vn_in_uvrms | 29.3 | 43.9 | 30.1 | 42.1 |
+| supply | idd_ua | 4.31 | 5.98 | 4.58 | 5.76 |
+| startup | iref2_na | 55.70 | 70.99 | 59.50 | 66.54 |
+| mux_steps | step18_db | stops | 17.86 | 18.06 | 17.82 |
 
 ## Shifts that are not breaks
 
