@@ -3,7 +3,7 @@
 The VGA core (cell `vga`, circuit/vga.spice) is drawn by `layout/vga.py` with klayout.db and the
 kit's SG13_dev PCells. `make layout` writes build/layout/vga.gds and the picture doc/vga_layout.png,
 and `make signoff` runs it first, so a clean clone builds the GDS before it is judged. The cell is
-414 um by 265 um.
+122,000 um2 at 4db1b7d.
 
 ![VGA core](vga_layout.png)
 
@@ -55,7 +55,23 @@ the capacitor bus.
 
 ## Sign-off results
 
-All figures come from `signoff run signoff/vga.toml -j 2` at commit e29a48e, on the extracted
+At 4db1b7d the core gained the mirror degeneration devices (XRD1 to XRD4 in the PMOS row of slice
+4, XRE1 and XRE2 in the upper row of slice 2), and XNPR and XNC2 grew (vga-gm1-mirror-noise). The
+whole `signoff run signoff/vga.toml` on a clean export of that commit gave:
+
+| check | result |
+|---|---|
+| drc | no violation (density and antenna rules not run) |
+| lvs | 125 devices and 13 ports match |
+| pex | 3523 fF of wiring capacitance |
+| area (vga.area_um2) | 122,000 um2 |
+| fault vga_layout_drain_swap | caught by lvs |
+| vga_thd_100mv, extracted | -46.3, -40.4 and -41.6 dBc at tt, ss_cold and ff_hot (met) |
+
+The tables below are from the first drawn core at e29a48e and were not run again, apart from the
+row above.
+
+All figures below come from `signoff run signoff/vga.toml -j 2` at commit e29a48e, on the extracted
 netlist (capacitance only).
 
 | check | result |
@@ -116,7 +132,7 @@ tracks and spines that reach the capacitor row.
 
 ## Open items
 
-- The row misses at ss_cold on the core alone (see above).
+- The row was missed at ss_cold on the first drawn core and is met at 4db1b7d by 0.4 dB there.
 - The Gm1 gates are loaded by 124 and 146 fF against the 30 fF estimate, and they differ by 22 fF
   because G1N also runs through the bus of slice 2. Moving the Gm1 pseudo-resistor stacks next to
   slice 4 would shorten both.
