@@ -21,3 +21,7 @@ and PMOS elements for the same reason.
 
 The first runs of the row, before the Gm2 cascodes got their own gate (commit 4955ee2), also missed
 at ff_hot with -19.6 dBc and VOUT at 0.25 V. That miss is gone with the new cascode bias.
+
+## Resolution
+
+With the spice options of 4f590bc (reltol = 1e-3, trtol = 0.1) the core's operating point converges at ss_cold, and with the noise changes of 4db1b7d (mirror degeneration, half-current gate-bias stacks, lower VC2) the row gives -40.4 dBc there, met by 0.4 dB (signoff run of signoff/vga.toml on a clean export of 4db1b7d, extracted). The rise of G1P under the tone is still there and limits the channel at ff_hot (doc/attempts/thd-100mv.md).
