@@ -26,9 +26,13 @@ as well (see Open items). In the channel power-up transient the servo brings VOU
   3.9 pF, about half of A1, so VL2 is about twice VL1. With I_G = 30 nA and IREF2 = 60 nA the gain
   is then 0 dB. The other input of Gm1 has an identical attenuator to VSS; the other input of Gm2
   goes to VCM.
-- The pair drains have NMOS cascodes (XK1 to XK4) whose gate VC2 keeps the drains about 0.1 V above
-  the gates. The input devices' gate-drain tunnelling grows steeply with V_DG (2.7 pA at 0.5 V, tt)
-  and would otherwise exceed what the pseudo-resistors carry.
+- The pair drains have NMOS cascodes. Gm1's (XK1, XK2) take their gate from VC2, which holds the
+  drains near the gates, and Gm2's (XK3, XK4) from VC3, a dense diode above VCM, because Gm2's gates
+  sit at VCM, well above Gm1's (vga-gm2-cascode-triode). The input devices' gate-drain tunnelling
+  grows steeply with V_DG (2.7 pA at 0.5 V, tt) and would otherwise exceed what the pseudo-resistors
+  carry.
+- Gm1's output mirrors have triode devices in their sources, about 100 kOhm in the PMOS mirrors and
+  150 kOhm in the NMOS mirror, for lower noise at the clamp (vga-gm1-mirror-noise).
 - Output mirrors are low-voltage cascode mirrors on both sides. Their cascode gates VCP and VCN come
   from a copy of I_G/16 plus 15 nA, so the mirror devices keep roughly 0.15 V of V_DS from 1x to
   the clamp.
@@ -60,8 +64,9 @@ notes vga-servo-operating-point and vga-pseudo-resistor-pumping).
 
 - The servo is proportional. VSNS (VOUT at the top level) reaches VS through ten alternating
   elements like Gm2's, about 4 GOhm, onto C_S = 20 pF to VSS, a pole near 3 Hz. The element gates
-  come from the servo's own pair of replicas on VCM, fed from IB_SRV.
-- G4 is a doublet like Gm1, with VS against VCM, and cascoded outputs into VOUT. Its tails are
+  are the VGA's GCD and GPD.
+- G4 is a doublet like Gm1, with VS against VCF, and cascoded outputs into VOUT. VCF is VCM through
+  the same stack and 20 pF as VS, because VCM carries the bias block's noise (servo-vcm-noise). Its tails are
   mirrored from ISRV, so its transconductance follows I_G, and the correction scales with the gain
   at once when the attack moves it.
 - Against Gm2's DC conductance the loop gain is near 10 at the clamp and close to 1 at one unit,
@@ -203,8 +208,9 @@ by about 1.4 mV/ms, so it would reach 40 mV near 150 ms if the trend holds. That
 
 ## Open items
 
-- ss_cold: the whole channel's `.op` still falls back to the transient operating point, although
-  the VGA with the servo, the controller and the test mux converges there (development deck).
+- Channel figures with the extracted core (signoff run at 4db1b7d) are in the README. Input noise
+  is 35.5, 32.5 and 47.4 uVrms at tt, ss_cold and ff_hot, and the channel's THD at 100 mVpk misses
+  at ss_cold and ff_hot (doc/attempts).
 - Gain law, first cut (vga_gain, not run again): 8x was 0.36 dB short at tt and 1.25 dB short at
   ff_hot, and the clamp 2.2 dB short at tt. Causes are the output conductance of Gm1, the doublet's
   moderate inversion at the clamp, and at ff_hot the IG diodes running near the leakage floor at 1x.
