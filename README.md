@@ -53,7 +53,7 @@ Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff
 | dynamic_range (stretch row, extracted core) | | 66.2 dB | not measured | not measured | note |
 | model_agreement, sequencer rows | | not built | | | pending |
 
-The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). At forced 1x at ss_cold the AC solution of the channel with the extracted core is not usable, so no margin is claimed there; the schematic core gives 89.1 deg in the same state. dynamic_range is a stretch row: at ss_cold and ff_hot the THD at the smallest input of its bench is already above -40 dBc. The verdict of both runs is SIGNOFF OPEN once `signoff/pending` holds exactly the rows above that are not met. Only SIGNOFF PASS is signed off.
+The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). At forced 1x at ss_cold the AC solution of the channel with the extracted core is not usable, so no margin is claimed there; the schematic core gives 89.1 deg in the same state. dynamic_range is a stretch row: at ss_cold and ff_hot the THD at the smallest input of its bench is already above -40 dBc. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 The channel compresses a 1 kHz tone at every corner in its own deck (`make law`): 1, 2, 5, 10, 20, 50 and 100 mVpk give 26.4 to 85.7 mVpk at tt, 23.6 to 67.0 mVpk at ss_cold and 20.1 to 88.7 mVpk at ff_hot. The power-up deck was not rerun after this session's changes. The failure notes in `doc/failures/` give the causes and fixes met on the way, and `doc/attempts/` the recorded attempts on the rows that stay open.
 
