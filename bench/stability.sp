@@ -16,6 +16,17 @@ LB out fb 1T
 CB fb sig 1T
 .ends stab_break
 
+* Bias block with diode loads on the outputs that the controller does not take
+.subckt stab_bias vdd iagc iedref ibc
+XB vdd 0 pre vcm iref2 iagc iedref ibv ibs ibr ibp ibc ibm bias
+XL1 iref2 iref2 0 0 sg13_lv_nmos w=2u l=8u
+XL2 ibv ibv 0 0 sg13_lv_nmos w=2u l=8u
+XL3 ibs ibs 0 0 sg13_lv_nmos w=2u l=8u
+XL4 ibr ibr 0 0 sg13_lv_nmos w=2u l=8u
+XL5 ibp ibp 0 0 sg13_lv_nmos w=2u l=8u
+XL6 ibm ibm 0 0 sg13_lv_nmos w=2u l=8u
+.ends stab_bias
+
 .if (loop == 1)
 * VGA FEEDBACK LOOP
 RS 0 vin 10k
@@ -33,23 +44,11 @@ CA at 0 2p
 .else
 * CONTROLLER LOOP
 * The controller alone, fed by the real bias block.
-XB vdd 0 pre vcm iref2 iagc iedref ibv ibs ibr ibp ibc ibm bias
-XL1 iref2 iref2 0 0 sg13_lv_nmos w=2u l=8u
-XL2 ibv ibv 0 0 sg13_lv_nmos w=2u l=8u
-XL3 ibs ibs 0 0 sg13_lv_nmos w=2u l=8u
-XL4 ibr ibr 0 0 sg13_lv_nmos w=2u l=8u
-XL5 ibp ibp 0 0 sg13_lv_nmos w=2u l=8u
-XL6 ibm ibm 0 0 sg13_lv_nmos w=2u l=8u
+XB vdd iagc iedref ibc stab_bias
 * iED is a multiple of a second bias block's IEDREF, so the states sit at the same place in the
 * law at every corner. 3 nA fixed was past the clamp at ff_hot, where IEDREF is 14 nA.
-XB2 vdd 0 pre2 vcm2 ir2 ia2 ie2 ib2v ib2s ib2r ib2p ib2c ib2m bias
-XM1 ir2 ir2 0 0 sg13_lv_nmos w=2u l=8u
-XM2 ib2v ib2v 0 0 sg13_lv_nmos w=2u l=8u
-XM3 ib2s ib2s 0 0 sg13_lv_nmos w=2u l=8u
-XM4 ib2r ib2r 0 0 sg13_lv_nmos w=2u l=8u
-XM5 ib2p ib2p 0 0 sg13_lv_nmos w=2u l=8u
+XB2 vdd ia2 ie2 ib2c stab_bias
 XM6 ib2c ib2c 0 0 sg13_lv_nmos w=2u l=8u
-XM7 ib2m ib2m 0 0 sg13_lv_nmos w=2u l=8u
 XM8 ia2 ia2 vdd vdd sg13_lv_pmos w=2u l=8u
 XRD ie2 ie2 vdd vdd sg13_lv_pmos w=2u l=8u
 XRM rn ie2 vdd vdd sg13_lv_pmos w={ied_ratio * 2u} l=8u
@@ -68,6 +67,15 @@ foreach circuit 1 2 3
   else
     set runs = ( 0 1 )
   end
+
+  * The servo crosses near 1 Hz at ss_cold, the other loops above 500 Hz. Swept from 0.01 Hz, the
+  * VGA loop at forced 1x at ss_cold had no usable AC solution (its gain jumped between 0 and
+  * 280 dB from point to point), so only the servo sweep starts that low.
+  if $circuit = 2
+    set fstart = 0.01
+  else
+    set fstart = 1
+  end
   foreach run $runs
     if $circuit = 3
       alterparam ied_ratio = $run
@@ -76,7 +84,7 @@ foreach circuit 1 2 3
       alterparam g0 = $run
     end
     reset
-    ac dec 20 0.01 100Meg
+    ac dec 20 $fstart 100Meg
     let loop_db = db(-v(o) / v(f))
     let loop_deg = 180 / pi * cph(-v(o) / v(f))
     meas ac fu when loop_db = 0 fall = 1

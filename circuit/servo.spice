@@ -12,34 +12,17 @@ XNN VCNS VCNS VSS VSS sg13_lv_nmos w=0.5u l=16u
 * DC conductance gives a DC loop gain near 10 at the clamp, and the correction follows I_G at once
 * because G4's tail does. An integrator here had pA currents at its output node, and the channel's
 * operating point did not converge with it. NMOS and PMOS elements alternate, so a large VOUT swing
-* cannot pump VS one way. Their gates come from the VGA's replicas, GCS one V_GS above VCM and
+* pumps VS far less than through an all-NMOS stack, though a full-level tone at ff_hot still lifts VS
+* about 30 mV above VOUT's mean. The gates come from the VGA's replicas, GCS one V_GS above VCM and
 * GPS one V_SG below it.
-XF1 VSNS GCS F1 VSS sg13_lv_nmos w=0.3u l=30u ; 60 pA each, ten for 4 GOhm
-XF2 F1 GPS F2 VDD sg13_lv_pmos w=0.3u l=30u
-XF3 F2 GCS F3 VSS sg13_lv_nmos w=0.3u l=30u
-XF4 F3 GPS F4 VDD sg13_lv_pmos w=0.3u l=30u
-XF5 F4 GCS F5 VSS sg13_lv_nmos w=0.3u l=30u
-XF6 F5 GPS F6 VDD sg13_lv_pmos w=0.3u l=30u
-XF7 F6 GCS F7 VSS sg13_lv_nmos w=0.3u l=30u
-XF8 F7 GPS F8 VDD sg13_lv_pmos w=0.3u l=30u
-XF9 F8 GCS F9 VSS sg13_lv_nmos w=0.3u l=30u
-XF10 F9 GPS VS VDD sg13_lv_pmos w=0.3u l=30u
+XLV VSNS VS GCS GPS VDD VSS servo_stack
 XCS VS VSS cap_cmim w=115.5u l=115.5u ; 20 pF
 XSW VS PRE VCM VSS sg13_lv_nmos w=0.3u l=1u ; precharge to zero correction
 
 * REFERENCE LOW-PASS
 * G4's reference is VCM through the same stack and capacitor as VS. VCM carries the bias
 * block's noise, which G4 at the clamp passed to VOUT with gain. It was most of the input noise.
-XG1 VCM GCS H1 VSS sg13_lv_nmos w=0.3u l=30u
-XG2 H1 GPS H2 VDD sg13_lv_pmos w=0.3u l=30u
-XG3 H2 GCS H3 VSS sg13_lv_nmos w=0.3u l=30u
-XG4 H3 GPS H4 VDD sg13_lv_pmos w=0.3u l=30u
-XG5 H4 GCS H5 VSS sg13_lv_nmos w=0.3u l=30u
-XG6 H5 GPS H6 VDD sg13_lv_pmos w=0.3u l=30u
-XG7 H6 GCS H7 VSS sg13_lv_nmos w=0.3u l=30u
-XG8 H7 GPS H8 VDD sg13_lv_pmos w=0.3u l=30u
-XG9 H8 GCS H9 VSS sg13_lv_nmos w=0.3u l=30u
-XG10 H9 GPS VCF VDD sg13_lv_pmos w=0.3u l=30u
+XLR VCM VCF GCS GPS VDD VSS servo_stack
 XCR VCF VSS cap_cmim w=115.5u l=115.5u ; 20 pF
 XSR VCF PRE VCM VSS sg13_lv_nmos w=0.3u l=1u
 
@@ -68,26 +51,33 @@ XE1O E3 E1 VSS VSS sg13_lv_nmos w=2u l=8u
 XE1K VOUT VCNS E3 VSS sg13_lv_nmos w=4u l=1u
 
 * WIRE LOADS
-XCJ1 F1 VSS cparasitic c=2f
-XCJ2 F2 VSS cparasitic c=2f
-XCJ3 F3 VSS cparasitic c=2f
-XCJ4 F4 VSS cparasitic c=2f
-XCJ5 F5 VSS cparasitic c=2f
-XCJ6 F6 VSS cparasitic c=2f
-XCJ7 F7 VSS cparasitic c=2f
-XCJ8 F8 VSS cparasitic c=2f
-XCJ9 F9 VSS cparasitic c=2f
 XCPV VS VSS cparasitic c=20f
-XCK1 H1 VSS cparasitic c=2f
-XCK2 H2 VSS cparasitic c=2f
-XCK3 H3 VSS cparasitic c=2f
-XCK4 H4 VSS cparasitic c=2f
-XCK5 H5 VSS cparasitic c=2f
-XCK6 H6 VSS cparasitic c=2f
-XCK7 H7 VSS cparasitic c=2f
-XCK8 H8 VSS cparasitic c=2f
-XCK9 H9 VSS cparasitic c=2f
 XCPF VCF VSS cparasitic c=20f
 XCPI ISRV VSS cparasitic c=20f
 
 .ends servo
+
+* LOW-PASS STACK
+.subckt servo_stack A B GN GP VDD VSS
+XE1 A GN N1 VSS sg13_lv_nmos w=0.3u l=30u ; 60 pA each, ten for 4 GOhm
+XE2 N1 GP N2 VDD sg13_lv_pmos w=0.3u l=30u
+XE3 N2 GN N3 VSS sg13_lv_nmos w=0.3u l=30u
+XE4 N3 GP N4 VDD sg13_lv_pmos w=0.3u l=30u
+XE5 N4 GN N5 VSS sg13_lv_nmos w=0.3u l=30u
+XE6 N5 GP N6 VDD sg13_lv_pmos w=0.3u l=30u
+XE7 N6 GN N7 VSS sg13_lv_nmos w=0.3u l=30u
+XE8 N7 GP N8 VDD sg13_lv_pmos w=0.3u l=30u
+XE9 N8 GN N9 VSS sg13_lv_nmos w=0.3u l=30u
+XE10 N9 GP B VDD sg13_lv_pmos w=0.3u l=30u
+
+* WIRE LOADS
+XCJ1 N1 VSS cparasitic c=2f
+XCJ2 N2 VSS cparasitic c=2f
+XCJ3 N3 VSS cparasitic c=2f
+XCJ4 N4 VSS cparasitic c=2f
+XCJ5 N5 VSS cparasitic c=2f
+XCJ6 N6 VSS cparasitic c=2f
+XCJ7 N7 VSS cparasitic c=2f
+XCJ8 N8 VSS cparasitic c=2f
+XCJ9 N9 VSS cparasitic c=2f
+.ends servo_stack
