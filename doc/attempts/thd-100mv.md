@@ -8,10 +8,14 @@ extracted VGA core. The VGA core alone has its own row (vga_thd_100mv) on `bench
 | start | channel with the extracted core (signoff run at 4f590bc) | thd | -41.9 | -37.0 | -33.4 | |
 | 1 | Gm1 gate-bias stacks as eight 0.3/75 um elements instead of four 0.3/150 um (development deck, schematic core alone) | vga_thd | | -37.9 to -39.2 | | no |
 | 2 | mirror degeneration, half-current stacks and lower VC2 of the noise work (development deck, schematic core alone) | vga_thd | -44.3 to -44.4 | -37.9 to -42.4 | | yes |
+| 3 | Gm2's feedback stacks and the servo's two low-pass stacks as parallel NMOS and PMOS elements (0.3/120 um), six and five places, same resistance (development deck, channel, extracted core) | thd | | | -23.5 | no |
 
 What the records show:
+- At ff_hot the output's DC sits 33 mV below VCM under the tone, against 4 mV without it (channel deck at ff_hot, extracted core, 100 mVpk and 1 uVpk). Gm2's feedback stack on G2N and the servo's low-pass stack each rectify about 30 mV of the 89 mVpk output, although their NMOS and PMOS elements alternate. Our estimate of the cause, not shown by a separate run, is that their 30 um elements form an RC line with a time constant near 0.7 ms, so the elements next to VOUT carry most of the swing and the alternation no longer balances their conduction.
+- The distortion does not come from any one block. In development decks of the channel at ff_hot (extracted core), taking the servo's output off VOUT moved the second harmonic from -33.3 to -37.2 dBc, and linear 8 and 4 GOhm resistors in place of Gm2's and the servo's stacks moved it to -38.8 dBc. Holding G1N 11.2 mV higher, so that Gm1's two gates sit at the same DC, left it at -33.4 dBc, and decoupling the rectifier's load or filtering I_G did not move it either. Even linear stacks, which are not buildable at these resistances, leave the row 1.2 dB short at ff_hot.
+- In attempt 3 the parallel elements carry four times the gate area. Their gate current pulled the replica gates GCD and GPD by 2.7 mV at 1 kHz, which modulated every element, and the output fell to 78 mVpk with -23.7 dBc of second harmonic.
 - At ff_hot the channel's distortion is second harmonic (-33.3 dBc, third harmonic -48 dBc, thd bench run folder at 4db1b7d). Under the tone, G1P's DC sits 11 mV above G1N's, so the Gm1 doublet works off its centre. The NMOS pseudo-resistor stack on G1P conducts more when G1P swings down than when it swings up, and the stack on G1N, which sees no signal, does not shift. The core alone at ss_cold shows the same rise (vga-core-alone-ss-cold).
 - The hold node of the peak detector carries a 1 kHz ripple of 0.16 mV at ff_hot, twice its 2 kHz ripple, so the rectifier's halves are not equal there. Through alpha = 3 this adds about -44 dBc of second harmonic.
 - Less attenuation ahead of Gm1 would lower the noise but raise the distortion, and more would do the reverse, so the two rows pull against each other at the input.
 
-Next step, not tried yet: complementary elements in the Gm1 stacks, as Gm2 has, which needs a PMOS gate bias about one V_SG below VGB, and VGB lies only 0.3 V above VSS at ff_hot.
+Three attempts are recorded. The row stays pending with its best figures, -39.70 dBc at ss_cold and -33.07 dBc at ff_hot (signoff run at 4db1b7d). Complementary elements in the Gm1 stacks were not tried, because they need a PMOS gate bias about one V_SG below VGB and VGB lies only 0.3 V above VSS at ff_hot. The measurements above also show that Gm1's gate offset is not what sets the figure at ff_hot.
