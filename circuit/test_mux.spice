@@ -21,11 +21,12 @@ XIIED AIED AIED_B VDD VSS test_mux_inv
 XIVB AVB AVB_B VDD VSS test_mux_inv
 
 * CONTROLLER CURRENT STEERING
-* I_G goes to the VGA in normal mode and to a matched diode in test mode, so the controller's
-* output device sees the same drain voltage either way and the off switch has almost no voltage across it.
+* I_G goes to the VGA in normal mode and to a diode in test mode, so the controller's output device
+* never sees its drain collapse. The dump is a single diode, so in test mode IGC sits 0.3 to 0.45 V
+* lower than the VGA's two-diode IG stack holds it at the same current.
 XSGN IGC IGV TEN_B TEST_EN VDD VSS test_mux_tg
 XSGD IGC DUMPC TEST_EN TEN_B VDD VSS test_mux_tg
-XMDC DUMPC DUMPC VSS VSS sg13_lv_nmos w=8u l=2u ; like the VGA's tail diode, holds IGC near its normal level
+XMDC DUMPC DUMPC VSS VSS sg13_lv_nmos w=8u l=2u
 XCDC DUMPC VSS cparasitic c=5f
 
 * FORCED MIRROR REFERENCE

@@ -1,0 +1,92 @@
+# Gain step 18 dB at ff_hot: attempts
+
+The row gain_step_18db asks for the forced 8x state within 17 to 19 dB of the forced 1x state, loop
+open, at 3 sigma of 30 mismatch samples. At ff_hot the signoff run at 4db1b7d gave 16.93 to 17.32 dB
+(extracted VGA core), and a rerun on this branch gave the same (table below). Each doubling is short,
+and the shortfall shrinks as the state rises, so an extra current in Gm1's tail was suspected. The
+mux_steps block bench had also printed 1.3 nA into IGV at ff_hot with no weight selected.
+
+We probed the channel in its own operating point and found that the forced currents are right and
+the VGA's tails are not. The cause lies in the VGA's IG stack (failure note vga-tail-replica-ff-hot),
+so nothing in the test mux was changed for this row.
+
+## Where the step is lost
+
+Development deck: the netlist of the gainsteps run folder (`signoff sim signoff/pumla.toml gainsteps
+--corner CORNER --samples 0`, extracted VGA core), with 0 V sources in series with both devices of
+every switch that touches IGV, with the controller's output, with Gm1's tail cascodes and with the
+output devices of Gm1 and Gm2, run by `ngspice -b`. Each forced state gets an operating point and a
+1 kHz AC point, as in the bench. Figures are nominal, 8x against 1x, in dB.
+
+| corner | forced current into IGV | Gm1 tails (TA + TB) | Gm1 output current | gain at VOUT |
+|---|---|---|---|---|
+| tt | 18.05 | 18.01 | 17.83 | 17.88 |
+| ss_cold | 18.05 | 18.02 | 17.89 | 18.01 |
+| ff_hot | 18.00 | 17.47 | 17.19 | 17.13 |
+
+At ff_hot the tails lose 0.53 dB against 0.04 dB at tt. Gm1's output current per unit of tail
+current falls by a further 0.28 dB (0.18 dB at tt), of which the NMOS flip side takes 0.41 dB and
+the PMOS side 0.16 dB. These figures come from the same deck.
+
+| ff_hot | 1x | 2x | 4x | 8x |
+|---|---|---|---|---|
+| selected weight into IGV, nA | 42.52 | 84.79 | 169.34 | 338.29 |
+| off switches and XSGN into IGV, nA | 0.044 | -0.008 | -0.037 | -0.091 |
+| tails TA + TB, nA | 45.25 | 86.44 | 170.08 | 338.11 |
+| tails over I_G | 1.063 | 1.020 | 1.005 | 1.000 |
+| IG diode drain (IGM), mV | 55.2 | 77.5 | 103.2 | 132.6 |
+| tail drain (TA), mV | 65.1 | 83.4 | 105.9 | 132.3 |
+| IGV, mV | 104.3 | 150.2 | 203.0 | 262.6 |
+| DUMPF, mV | 107.0 | 104.1 | 97.8 | 81.5 |
+
+The controller's I_G (2.13 uA) flows into DUMPC at 163 mV, and XSGN passes 0.02 nA of it into IGV
+at 1x. A lone tail device (4/8 um, ff_hot, V_GS = 55.2 mV) carries 21.29 nA at V_DS = 55.2 mV and
+22.62 nA at 65.1 mV, which is the 6.3 % seen in the 1x state (operating point, kit models).
+
+## Attempts
+
+| attempt | change | bench | tt | ss_cold | ff_hot | kept |
+|---|---|---|---|---|---|---|
+| start | signoff run at 4db1b7d | gainsteps, 30 samples | 17.59 to 18.11 | 17.67 to 18.28 | 16.93 to 17.32 | |
+| 0 | rerun on this branch, no circuit change | gainsteps, 30 samples | 17.59 to 18.11 | SSCOLD30 | 16.92 to 17.32 | |
+| 0 | the same, nominal | gainsteps, `--samples 0` | 17.88 | 18.01 | 17.13 | |
+| 1 | probes into IGV from every branch (development deck above) | forced current, nominal | 18.05 | 18.05 | 18.00 | |
+| 2 | second mux in the block bench, into a copy of the VGA's IG stack | mux_steps | 18.05 | 18.05 | 17.99 | yes |
+| 3 | tail cascodes and IG replicas four times denser (XMGK1, XMGK2, XTCA, XTCB at 1/4 um) | development deck | | 18.01 | 17.42 | no |
+| 4 | IG replicas XMGK1 and XMGK2 1.25 times wider | development deck | | 18.02 | 17.34 | no |
+| 5 | wide-swing cascode, XMG gates on IG, cascode gates on VCN | development deck | | 18.05 | 15.74 | no |
+| 6 | IG diodes and tails four times denser (XMG1, XMG2, XMTA, XMTB at 1/8 um, XMTS and XMTC alike) | development deck | | | 17.48 | no |
+
+Attempts 0 and 2 are `signoff sim signoff/pumla.toml gainsteps --corner CORNER --samples 30 -j 1` (or
+`--samples 0`) and
+`signoff sim signoff/pumla.toml mux_steps --corner CORNER` on this branch. Attempts 3 to 6 are
+nominal 8x against 1x from the development deck with the extracted VGA netlist edited in place, so
+they are trials of a VGA change and not kept in any file. Attempt 2 prints the new figures
+stack_step18_db and friends next to the old ones, which stay as they were (17.82 dB at ff_hot into
+the single diode).
+
+What the records show:
+- The forced currents are within 0.06 dB of 20 log 8 (18.06 dB) at every corner, and every off switch
+  together with XSGN puts less than 0.1 nA into IGV in any forced state. The 1.3 nA of the block
+  bench appears only with no weight selected, when IGV falls to 0 V, and the bench's single-diode
+  load also let IGV sit 73 mV below DUMPF in the 1x state at ff_hot (failure note mux-steps-load).
+- At ff_hot the IG diodes run at V_GS = 55 mV in the 1x state, under 2 U_T. The replicas above them
+  then run unsaturated at V_DS = 49 mV and need more V_GS than the saturated tail cascodes, so the
+  tails' drains sit 10 mV above the diodes' and copy 6.3 % high. At 8x the stack runs at 133 mV and
+  the difference is gone.
+- Denser replicas and cascodes (3) or denser diodes and tails (6) recover 0.3 to 0.35 dB at ff_hot,
+  but Gm1's tail node S1A is only 0.26 V above ground at 8x, so the cascodes leave saturation. In
+  normal mode near the clamp (2.1 uA) the tails then carry 0.94 (3) and 0.91 (6) of I_G against
+  0.97 today, so the clamp gain falls by 0.1 and 0.4 dB.
+- A wider replica (4) moves the offset without flattening it, so 8x copies 1 % low.
+- The wide-swing arrangement (5) holds the tails within 0.6 % at ss_cold from 1x to the clamp, but
+  at ff_hot VCN lies far above the 55 mV the IG diode gives, so the tails run at 0.19 V against the
+  diode's 0.05 V. A trial with an ideal 0.40 V source on the cascode gates did the same (15.42 dB).
+
+The change we propose for the VGA: run the IG diodes and tails at a V_GS of at least 3 U_T in the
+1x state at ff_hot (four times denser, attempt 6), and lift Gm1's gate bias VGB by about 0.1 V so
+that the tail cascodes keep about 0.1 V of V_DS at the clamp. The cost is the IG node near the clamp
+at ss_cold, which already sits at 0.65 V (development deck, normal mode, no input), the limit named
+in the VGA notes (open items), and which the denser diodes would lift by about 45 mV. Removing the tail error alone
+would put the nominal ff_hot step near 17.6 dB, and with the present sigma of 0.066 dB the row would
+hold at 3 sigma.
