@@ -48,18 +48,17 @@ at 1x. A lone tail device (4/8 um, ff_hot, V_GS = 55.2 mV) carries 21.29 nA at V
 | attempt | change | bench | tt | ss_cold | ff_hot | kept |
 |---|---|---|---|---|---|---|
 | start | signoff run at 4db1b7d | gainsteps, 30 samples | 17.59 to 18.11 | 17.67 to 18.28 | 16.93 to 17.32 | |
-| 0 | rerun on this branch, no circuit change | gainsteps, 30 samples | 17.59 to 18.11 | SSCOLD30 | 16.92 to 17.32 | |
+| 0 | rerun on this branch, no circuit change | gainsteps, 30 samples | 17.59 to 18.11 | 17.67 to 18.28 | 16.92 to 17.32 | |
 | 0 | the same, nominal | gainsteps, `--samples 0` | 17.88 | 18.01 | 17.13 | |
 | 1 | probes into IGV from every branch (development deck above) | forced current, nominal | 18.05 | 18.05 | 18.00 | |
 | 2 | second mux in the block bench, into a copy of the VGA's IG stack | mux_steps | 18.05 | 18.05 | 17.99 | yes |
 | 3 | tail cascodes and IG replicas four times denser (XMGK1, XMGK2, XTCA, XTCB at 1/4 um) | development deck | | 18.01 | 17.42 | no |
 | 4 | IG replicas XMGK1 and XMGK2 1.25 times wider | development deck | | 18.02 | 17.34 | no |
 | 5 | wide-swing cascode, XMG gates on IG, cascode gates on VCN | development deck | | 18.05 | 15.74 | no |
-| 6 | IG diodes and tails four times denser (XMG1, XMG2, XMTA, XMTB at 1/8 um, XMTS and XMTC alike) | development deck | | | 17.48 | no |
+| 6 | IG diodes and tails four times denser (XMG1, XMG2, XMTA, XMTB at 1/8 um, XMTS and XMTC alike) | development deck | | 18.02 | 17.48 | no |
 
-Attempts 0 and 2 are `signoff sim signoff/pumla.toml gainsteps --corner CORNER --samples 30 -j 1` (or
-`--samples 0`) and
-`signoff sim signoff/pumla.toml mux_steps --corner CORNER` on this branch. Attempts 3 to 6 are
+Attempts 0 and 2 are `signoff sim signoff/pumla.toml gainsteps --corner CORNER --samples 30 -j 1`
+(or `--samples 0`) and `signoff sim signoff/pumla.toml mux_steps --corner CORNER` on this branch. Attempts 3 to 6 are
 nominal 8x against 1x from the development deck with the extracted VGA netlist edited in place, so
 they are trials of a VGA change and not kept in any file. Attempt 2 prints the new figures
 stack_step18_db and friends next to the old ones, which stay as they were (17.82 dB at ff_hot into
@@ -80,13 +79,18 @@ What the records show:
   0.97 today, so the clamp gain falls by 0.1 and 0.4 dB.
 - A wider replica (4) moves the offset without flattening it, so 8x copies 1 % low.
 - The wide-swing arrangement (5) holds the tails within 0.6 % at ss_cold from 1x to the clamp, but
-  at ff_hot VCN lies far above the 55 mV the IG diode gives, so the tails run at 0.19 V against the
-  diode's 0.05 V. A trial with an ideal 0.40 V source on the cascode gates did the same (15.42 dB).
+  at ff_hot VCN (0.26 V) puts the cascodes' sources far above the 55 mV the IG diode gives, so the
+  tails run at 0.19 V against the diode's 0.05 V. A trial with an ideal 0.40 V source on the cascode gates did the same (15.42 dB).
 
-The change we propose for the VGA: run the IG diodes and tails at a V_GS of at least 3 U_T in the
-1x state at ff_hot (four times denser, attempt 6), and lift Gm1's gate bias VGB by about 0.1 V so
-that the tail cascodes keep about 0.1 V of V_DS at the clamp. The cost is the IG node near the clamp
-at ss_cold, which already sits at 0.65 V (development deck, normal mode, no input), the limit named
-in the VGA notes (open items), and which the denser diodes would lift by about 45 mV. Removing the tail error alone
+- Attempt 6 also lifts the IG node near the clamp (normal mode, no input) from 0.47 to 0.63 V at
+  ff_hot and from 0.65 to 0.78 V at ss_cold, past the 0.65 V named in the VGA notes (open items).
+
+Attempts 3 and 6 would likely hold the row at 3 sigma (nominal 17.42 and 17.48 dB against a sigma
+of 0.066 dB, no mismatch run made), but both cost gain at the clamp, and 6 lifts IG past its
+ceiling, so neither is a fix as it stands. The change we propose for the VGA is to run
+the IG diodes and tails at a V_GS of at least 3 U_T in the 1x state at ff_hot, as the detector's
+mirrors already do (failure note det-pd-ff-hot-mirrors), and to lift Gm1's gate bias VGB with them
+so that the tail cascodes keep about 0.1 V of V_DS at the clamp. The IG node's ceiling at ss_cold
+then has to be settled between the VGA and the controller's output. Removing the tail error alone
 would put the nominal ff_hot step near 17.6 dB, and with the present sigma of 0.066 dB the row would
 hold at 3 sigma.
