@@ -15,7 +15,8 @@ weak inversion at these V_DS that is 6.3 % of current (lone 4/8 um device, ff_ho
 0.53 dB of the 8x step. Gm1's output current per unit of tail current falls a further 0.28 dB from
 1x to 8x (0.18 dB at tt).
 
-Not fixed here: the cause lies in the VGA. Denser diodes and tails fix the 1x copy, but Gm1's tail
-node S1A sits only 0.26 V above ground at 8x at ff_hot, so the tail cascodes leave saturation and
-the clamp loses gain unless VGB is raised with them. The figures, the development deck and four
+Not fixed here: the cause lies in the VGA. Four times denser diodes and tails bring the 1x copy
+within 1.2 %, but Gm1's tail node S1A sits only 0.26 V above ground at 8x at ff_hot, so the tail
+cascodes leave saturation and the clamp loses 0.4 dB, and the IG node near the clamp at ss_cold
+rises from 0.65 to 0.78 V. VGB would have to rise with them. The figures, the development deck and four
 trials are in the attempts record for the row gain_step_18db.
