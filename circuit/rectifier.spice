@@ -50,9 +50,9 @@ XK2 gn mr kt kt sg13_lv_pmos w=4u l=2u
 XK3 k1 k1 VSS VSS sg13_lv_nmos w=0.3u l=10u
 XK4 gp k1 VSS VSS sg13_lv_nmos w=0.3u l=10u
 XDN gn gn gx VSS sg13_lv_nmos w=20u l=4u ; 20 times XFN
-XDP gp gp gx VDD sg13_lv_pmos w=20u l=1u ; 10 times XFP, so 5 nA in the diodes gives 0.35 nA in the followers
+XDP gp gp gx VDD sg13_lv_pmos w=20u l=4u ; 10 times XFP, so 5 nA in the diodes gives 0.35 nA in the followers
 XFN dp gn mr VSS sg13_lv_nmos w=1u l=4u ; carries the negative half
-XFP dn gp mr VDD sg13_lv_pmos w=2u l=1u ; carries the positive half
+XFP dn gp mr VDD sg13_lv_pmos w=2u l=4u ; carries the positive half
 
 * OUTPUT MIRRORS
 XPN1 dp dp VDD VDD sg13_lv_pmos w=2u l=4u ; wide enough to keep dp above mr at ss_cold, small enough to leak little at ff_hot
