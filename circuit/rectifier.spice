@@ -49,8 +49,10 @@ XK1 k1 na kt kt sg13_lv_pmos w=4u l=2u ; holds mr at the load diode voltage, so 
 XK2 gn mr kt kt sg13_lv_pmos w=4u l=2u
 XK3 k1 k1 VSS VSS sg13_lv_nmos w=0.3u l=10u
 XK4 gp k1 VSS VSS sg13_lv_nmos w=0.3u l=10u
-XDN gn gn gx VSS sg13_lv_nmos w=20u l=4u ; 20 times XFN
-XDP gp gp gx VDD sg13_lv_pmos w=20u l=4u ; 10 times XFP, so 5 nA in the diodes gives 0.35 nA in the followers
+XDN1 gn gn gx VSS sg13_lv_nmos w=20u l=4u ; 40 times XFN in two instances
+XDN2 gn gn gx VSS sg13_lv_nmos w=20u l=4u
+XDP1 gp gp gx VDD sg13_lv_pmos w=20u l=4u ; 20 times XFP in two instances
+XDP2 gp gp gx VDD sg13_lv_pmos w=20u l=4u
 XFN dp gn mr VSS sg13_lv_nmos w=1u l=4u ; carries the negative half
 XFP dn gp mr VDD sg13_lv_pmos w=2u l=4u ; carries the positive half
 

@@ -8,7 +8,18 @@ Both inputs of G_ED are coupled alike. VOUT reaches gate ga through a 0.43 pF cm
 
 G_ED is a five-transistor OTA with a 10u/10u NMOS pair, a 45 nA tail (1.5 x IB_RECT) and a PMOS load mirror. NMOS input devices were chosen because their gate tunnelling current at V_GS near zero is a few percent of the PMOS figure. Two NMOS cascodes with their gates on VCM hold both pair drains at the same voltage, about 0.2 V above the gates. This removes the systematic offset of a plain five-transistor OTA and keeps the gate-drain tunnelling current low (see the failure note on unequal pair drains).
 
-The split follows the Zhak, Baker and Sarpeshkar envelope detector (IEEE JSSC 38(10), 2003), made class AB. A small PMOS-input amplifier holds the OTA output mr at the voltage of the load diode na. Its output branch runs through a floating pair of diodes, XDN and XDP, whose ends gn and gp drive the NMOS follower XFN and the PMOS follower XFP. The diodes are 20 and 10 times the followers and carry about 5 nA, so each follower keeps about 0.35 nA at zero signal. Current that G_ED pushes into mr leaves through XFP into an NMOS diode, and current that G_ED pulls out of mr comes through XFN from a PMOS diode. Both halves are mirrored to NMOS outputs on IRECT, the second half through one extra PMOS to NMOS step. The sum of the halves is close to sqrt(i^2 + 4 Is^2), so the idle floor is 0.66 nA at tt (operating point of the rectifier with ideal bias sources, development deck, schematic) and the halves hand over without a dead zone. The class-B split it replaces stalled the channel transient at every zero crossing (failure note det-rect-class-b-zero-crossing).
+The split follows the Zhak, Baker and Sarpeshkar envelope detector (IEEE JSSC 38(10), 2003), made class AB. A small PMOS-input amplifier holds the OTA output mr at the voltage of the load diode na. Its output branch runs through a floating pair of diodes, XDN and XDP, whose ends gn and gp drive the NMOS follower XFN and the PMOS follower XFP. The diodes are 40 and 20 times the followers, each drawn as two 20 um instances, and carry about 6.7 nA, so each follower keeps about 0.11 nA at zero signal at tt. Current that G_ED pushes into mr leaves through XFP into an NMOS diode, and current that G_ED pulls out of mr comes through XFN from a PMOS diode. Both halves are mirrored to NMOS outputs on IRECT, the second half through one extra PMOS to NMOS step. The sum of the halves is close to sqrt(i^2 + 4 Is^2), so the halves hand over without a dead zone. The class-B split it replaces stalled the channel transient at every zero crossing (failure note det-rect-class-b-zero-crossing).
+
+The idle floor into IRECT is 0.24 nA at tt, 0.13 nA at ss_cold and 0.75 nA at ff_hot (operating point of the rectifier with ideal bias sources that follow UT/R, development deck, schematic). The detector reads this floor as level, so the devices that set it are sized for ff_hot, where lv devices need the least gate voltage:
+
+- The NMOS mirror diodes and their copies are stacks of three 0.3/40 um elements, so the diodes keep 85 mV of V_DS at ff_hot. With 0.3/10 um elements they sat at 50 mV and their saturated copies passed 30 to 40 % more than the diodes.
+- The PMOS mirror XPN1 and XPN2 is 2/4 um, so XPN1 keeps about 110 mV of V_SG at ff_hot instead of 58 mV. At ss_cold this leaves XFN about 60 mV of V_DS at a 22 nA peak.
+- XK3 and XK4 are 0.3/10 um, so k1 sits at 97 mV at ff_hot rather than 50 mV and the diode current follows the amplifier tail more closely.
+- XDP and XFP are 4 um long, which cuts the drain-induced part of the follower current.
+
+PMOS devices are drawn no wider than 20 um per instance. In the kit's model a single wider PMOS instance needs a markedly larger V_SG than separate 20 um instances of the same total width (failure record in the output-change attempts).
+
+The offset of G_ED is cancelled by a continuous-time loop. XOP copies the positive half from the diode dn into the PMOS diode XOR1, and XOR2 sources it into the integrating node vint. XON copies the negative half from the diode dq and sinks it from vint. Each copy equals the output copy on IRECT, and XOR1 and XOR2 equal XPN1 and XPN2, so both halves pass the same steps as on their way to IRECT. A 40 pF cmim integrates the difference, and vint drives the auxiliary pair XXA and XXB (0.5/10 um, 2.7 nA tail from vgb) on the drains of the G_ED pair, against vgb on the other side. The loop settles where the two half-wave means are equal. It needs no clock, it leaves the floating gates alone, and it also removes the DC shift that the gate stack pumps into ga under a large tone (failure note det-rect-gate-pumping). The auxiliary pair has 43 nS at tt and the copies are close to unity, so the loop crosses over near 170 Hz (150 Hz at ff_hot, 210 Hz at ss_cold, from the operating-point transconductance). At 1 kHz its loop gain is 0.17 in quadrature, which changes the rectified amplitude by about 0.1 dB. Tones well below the crossover are taken out of the rectified current, so the detector is meant for tones above about 300 Hz. The auxiliary pair's range of 2.7 nA covers about 4 mV at the gates, which is 4 sigma of the mismatch offset plus the pumped shift at 100 mVpk. An overload of VOUT pumps ga far beyond that range and winds vint up, after which the loop needs about 20 ms to return.
 
 IRECT is a sunk current: conventional current flows from the peak detector into the rectifier, and its value is G_ED |vout - vcm| with the idle floor folded in. The IRECT node sits at the peak detector's log voltage, 0.3 to 1.1 V.
 

@@ -8,15 +8,41 @@ followers is 0.70 nA a half against 0.31 nA at tt, and the NMOS output mirrors a
 because their diode stacks run at only 58 mV of V_DS there. The detector reads this floor as level,
 so at 1 mVpk the controller sets too little gain.
 
-| attempt | change | ss_cold | ff_hot | kept |
-|---|---|---|---|---|
-| start | signoff run at 4db1b7d | 9.07 dB (100 mVpk: 67.0 mVpk) | 12.89 dB (1 mVpk: 20.1 mVpk) | |
-| 1 | floating diodes XDN and XDP twice as wide, for half the standing current | 11.08 dB | 20.11 dB (1 mVpk: 8.3 mVpk) | no |
-| 2 | amplifier tail XKT halved to 5 nA, for half the diode current | 6.72 dB (100 mVpk: 51.3 mVpk) | 12.43 dB | no |
+| attempt | change | tt | ss_cold | ff_hot | kept |
+|---|---|---|---|---|---|
+| start | signoff run at 4db1b7d | 10.22 dB | 9.07 dB (100 mVpk: 67.0 mVpk) | 12.89 dB (1 mVpk: 20.1 mVpk) | |
+| 1 | floating diodes XDN and XDP twice as wide, for half the standing current | | 11.08 dB | 20.11 dB (1 mVpk: 8.3 mVpk) | no |
+| 2 | amplifier tail XKT halved to 5 nA, for half the diode current | | 6.72 dB (100 mVpk: 51.3 mVpk) | 12.43 dB | no |
+| 3 | offset loop added; NMOS mirror diodes and copies 0.3/40 um (were 0.3/10 um); XK3 and XK4 0.3/10 um (were 1/4 um) | 10.81 dB | 9.36 dB | 12.55 dB (1 mVpk: 23.2, 100 mVpk: 98.5 mVpk) | yes |
+| 4 | as 3, PMOS mirrors XPN1, XPN2 (and the loop's XOR1, XOR2) 2/4 um (were 4/2 um) | | | 12.34 dB (1 mVpk: 23.9 mVpk) | yes |
+| 5 | as 4, XDP and XFP 4 um long (were 1 um) | | 9.43 dB | 12.19 dB (1 mVpk: 24.4 mVpk) | yes |
+| 6 | as 5, XDN and XDP each two 20 um instances, for half the standing current | 10.19 dB | 8.60 dB (50 mVpk: 56.1 mVpk) | 11.97 dB (1 mVpk: 25.1 mVpk) | yes |
+| 7 | as 5, XDN two 20 um instances and XDP one | | 9.36 dB (50 mVpk: 57.3 mVpk) | 12.07 dB (1 mVpk: 24.7 mVpk) | no |
 
-Both attempts were law benches (`signoff sim signoff/pumla.toml law --corner ff_hot,ss_cold`) on a
-clean export of 4db1b7d with the one change, extracted VGA core. The wider diodes leak more at ff_hot
-than the standing current they save, and the smaller tail slows the rectifier's amplifier so much that
-the 100 mVpk point collapses at ss_cold. The mirrors' gain error scales the floor and the
-signal alike, so it does not move the law. A third attempt would lower the standing current at ff_hot
-alone, or raise G_ED together with IEDREF.
+Attempts 1 and 2 were law benches (`signoff sim signoff/pumla.toml law --corner ff_hot,ss_cold`) on a
+clean export of 4db1b7d with the one change. Attempts 3 to 7 were the same command on the rectifier
+of this branch, which from attempt 3 on carries the offset loop, at the corners filled in. Every run
+simulates the extracted VGA core, and every operating point converged through dynamic gmin stepping.
+
+- Attempt 1 did not fail through leakage. A single PMOS instance wider than about 20 um needs a larger
+  V_SG in the kit's model than two instances of half the width: at 6.7 nA and tt a 40/4 um diode sits
+  at 269 mV against 188 mV for two 20/4 um diodes, and 25 and 30 um instances already read 10 and
+  27 mV high against 20 um (operating points, development deck, schematic). The 40 um XDP therefore
+  raised the standing current instead of halving it. Attempt 6 draws the wider diodes as separate
+  20 um instances and halves the standing current as intended.
+- The offset loop of attempt 3 also removes the shift that the gate stack pumps in under large tones
+  (failure note det-rect-gate-pumping). That shift had made the detector read the top levels high, so
+  the 100 mVpk point rose by about 10 mVpk at ff_hot. The lower floor of attempt 3 (1.44 nA at ff_hot,
+  rectifier operating point) raised the 1 mVpk point more than that.
+- The idle current at zero signal fell from 1.94 to 0.75 nA at ff_hot over attempts 3 to 6, and from
+  0.65 to 0.24 nA at tt (rectifier operating point with ideal bias sources, development deck). The
+  mirror diodes now sit at 85 mV at ff_hot instead of 50 mV. The XPN change acts at ff_hot mostly
+  (-9 % there, -3 % at tt), because XPN1 sat at only 58 mV of V_SG at ff_hot.
+- From attempt 5 on the change is set mostly by the controller's exponent at ff_hot (0.30), and each
+  further cut of the floor buys less. Attempt 6 meets the row at ff_hot by 0.03 dB.
+- At ss_cold the 50 mVpk point moves by several millivolts between attempts (63.2 mVpk in attempt 5,
+  56.1 in attempt 6). Each level starts at the clamp gain, and the fade-in still overloads VOUT for
+  2 to 4 ms. That pumps the signal gate up by about 16 mV, beyond the offset loop's range, and the
+  loop's integrator winds up to 0.83 V and takes about 20 ms to return (channel at ss_cold, 50 mVpk,
+  development copy of the law deck). The detector meanwhile holds the high reading for its release
+  time, so the point is not settled within the 30 ms record.

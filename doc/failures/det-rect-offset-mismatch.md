@@ -1,7 +1,9 @@
 # Rectifier offset misses 3 mV at 3 sigma
 
-Over 30 mismatch samples at tt the input-referred offset of the rectifier has a sigma of about 5 mV, against 1 mV for 3 mV at 3 sigma.
+Over 30 mismatch samples at tt the input-referred offset of the rectifier had a sigma of about 5 mV, against 1 mV for 3 mV at 3 sigma. With the class-AB split the same bench gave a mean of -1.39 mV and a sigma of 4.96 mV, so 16.3 mV at 3 sigma (`signoff sim signoff/pumla.toml rect_offset --corner tt --samples 30`, schematic, cell of commit 63670fe).
 
 Cause: the input capacitors attenuate VOUT by about 6 to keep G_ED within 1 dB at 250 mVpk, and every offset at the floating gates is multiplied by that factor. The 10u/10u NMOS pair (3.9 mV um) and the 2u/20u PMOS loads give about 0.75 mV at the gates, so about 4.5 mV at VOUT. Reaching 1 mV by area alone needs about 20 times the gate area, whose gate capacitance would itself set the attenuation, and whose gate tunnelling through the pseudo-resistors moves the gate bias by tens of millivolts at ss_cold.
 
-Not fixed. Offset has to be cancelled, not sized away. Options we see are a slow loop that forces equal means of the two half-waves onto the reference-side gate, or two half-wave peak detectors whose hold voltages are averaged (in the log domain the geometric mean of A + d and A - d is A to second order, which also cancels the half-wave gain mismatch).
+Fix: the offset is cancelled by a continuous-time loop inside the rectifier. Equal copies of the two half-waves meet on a 40 pF integrating node, and its voltage steers a small auxiliary pair on the drains of the G_ED pair until the two half-wave means are equal. The loop needs no clock and does not touch the floating gates. It also removes the shift that the gate stack pumps in under large tones (failure note det-rect-gate-pumping). The same bench now gives a mean of -0.44 mV and a sigma of 0.19 mV, so 1.0 mV at 3 sigma. What remains is the mismatch of the loop's copies, which acts on both halves alike and shows as half-wave gain mismatch (sigma 2.9 %) rather than as offset.
+
+We chose the loop over two half-wave peak detectors averaged in the log domain, because the loop stays inside the rectifier and keeps its ports.
