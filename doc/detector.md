@@ -12,14 +12,14 @@ The split follows the Zhak, Baker and Sarpeshkar envelope detector (IEEE JSSC 38
 
 The idle floor into IRECT is 0.24 nA at tt, 0.13 nA at ss_cold and 0.75 nA at ff_hot (operating point of the rectifier with ideal bias sources that follow UT/R, development deck, schematic). The detector reads this floor as level, so the devices that set it are sized for ff_hot, where lv devices need the least gate voltage:
 
-- The NMOS mirror diodes and their copies are stacks of three 0.3/40 um elements, so the diodes keep 85 mV of V_DS at ff_hot. With 0.3/10 um elements they sat at 50 mV and their saturated copies passed 30 to 40 % more than the diodes.
-- The PMOS mirror XPN1 and XPN2 is 2/4 um, so XPN1 keeps about 110 mV of V_SG at ff_hot instead of 58 mV. At ss_cold this leaves XFN about 60 mV of V_DS at a 22 nA peak.
+- The NMOS mirror diodes and their copies are stacks of three 0.3/40 um elements. At equal current they sit about 35 mV higher than 0.3/10 um elements, which at 0.65 nA a half had only 50 mV of V_DS at ff_hot, so their saturated copies passed 30 to 40 % more than the diodes. At the present idle current of 0.27 nA a half they sit at 52 and 59 mV at ff_hot.
+- The PMOS mirror XPN1 and XPN2 is 2/4 um. XPN1 sat at 58 mV of V_SG at ff_hot as 4/2 um, and the change cut the idle floor by 9 % at ff_hot and 3 % at tt. At ss_cold it leaves XFN about 60 mV of V_DS at a 22 nA peak.
 - XK3 and XK4 are 0.3/10 um, so k1 sits at 97 mV at ff_hot rather than 50 mV and the diode current follows the amplifier tail more closely.
 - XDP and XFP are 4 um long, which cuts the drain-induced part of the follower current.
 
-PMOS devices are drawn no wider than 20 um per instance. In the kit's model a single wider PMOS instance needs a markedly larger V_SG than separate 20 um instances of the same total width (failure record in the output-change attempts).
+PMOS devices are drawn no wider than 20 um per instance. In the kit's model a single wider PMOS instance needs a markedly larger V_SG than separate 20 um instances of the same total width (see Output change at ff_hot: attempts).
 
-The offset of G_ED is cancelled by a continuous-time loop. XOP copies the positive half from the diode dn into the PMOS diode XOR1, and XOR2 sources it into the integrating node vint. XON copies the negative half from the diode dq and sinks it from vint. Each copy equals the output copy on IRECT, and XOR1 and XOR2 equal XPN1 and XPN2, so both halves pass the same steps as on their way to IRECT. A 40 pF cmim integrates the difference, and vint drives the auxiliary pair XXA and XXB (0.5/10 um, 2.7 nA tail from vgb) on the drains of the G_ED pair, against vgb on the other side. The loop settles where the two half-wave means are equal. It needs no clock, it leaves the floating gates alone, and it also removes the DC shift that the gate stack pumps into ga under a large tone (failure note det-rect-gate-pumping). The auxiliary pair has 43 nS at tt and the copies are close to unity, so the loop crosses over near 170 Hz (150 Hz at ff_hot, 210 Hz at ss_cold, from the operating-point transconductance). At 1 kHz its loop gain is 0.17 in quadrature, which changes the rectified amplitude by about 0.1 dB. Tones well below the crossover are taken out of the rectified current, so the detector is meant for tones above about 300 Hz. The auxiliary pair's range of 2.7 nA covers about 4 mV at the gates, which is 4 sigma of the mismatch offset plus the pumped shift at 100 mVpk. An overload of VOUT pumps ga far beyond that range and winds vint up, after which the loop needs about 20 ms to return.
+The offset of G_ED is cancelled by a continuous-time loop. XOP copies the positive half from the diode dn into the PMOS diode XOR1, and XOR2 sources it into the integrating node vint. XON copies the negative half from the diode dq and sinks it from vint. Each copy equals the output copy on IRECT, and XOR1 and XOR2 equal XPN1 and XPN2, so both halves pass the same steps as on their way to IRECT. A 40 pF cmim integrates the difference, and vint drives the auxiliary pair XXA and XXB (0.5/10 um, 2.7 nA tail from vgb) on the drains of the G_ED pair, against vgb on the other side. The loop settles where the two half-wave means are equal. It needs no clock, it leaves the floating gates alone, and it also removes the DC shift that the gate stack pumps into ga under a large tone (failure note det-rect-gate-pumping). The auxiliary pair has 43 nS at tt and the copies are close to unity, so the loop crosses over near 170 Hz (150 Hz at ff_hot, 210 Hz at ss_cold, from the operating-point transconductance). At 1 kHz its loop gain is 0.17 in quadrature, which changes the rectified amplitude by about 0.1 dB. Lower tones are partly taken out of the rectified current: to first order the detector reads 0.5 dB low at 500 Hz and 1.2 dB low at 300 Hz. The auxiliary pair's range of 2.7 nA covers about 4 mV at the gates, which is 4 sigma of the mismatch offset plus the pumped shift at 100 mVpk. An overload of VOUT pumps ga far beyond that range and winds vint up, after which the loop needs about 20 ms to return.
 
 IRECT is a sunk current: conventional current flows from the peak detector into the rectifier, and its value is G_ED |vout - vcm| with the idle floor folded in. The IRECT node sits at the peak detector's log voltage, 0.3 to 1.1 V.
 
@@ -97,6 +97,32 @@ Every figure is schematic and comes from `signoff sim /tmp/dev_det/dev_det.toml 
 
 Over 30 mismatch samples at tt (`signoff sim /tmp/dev_det/dev_det.toml rect_offset --corner tt --samples 30`, schematic) the offset has a mean of -1.1 mV and a sigma of 3.45 mV, so |mean| + 3 sigma is 11.5 mV. The half-wave gain mismatch has a sigma of 6.0 %. Two earlier 30-sample runs, made before the precharge switches became NMOS (which changes the random draws but not the devices that set the offset), gave 4.7 mV at tt and 4.6 mV at ff_hot. The spread between runs shows how loosely 30 samples pin sigma down.
 
+The table above is the first cut. The present rectifier, with the class-AB split, the offset loop and the mirror sizes of this section, gave the figures below (`signoff sim signoff/pumla.toml BENCH --corner X`, schematic, at commit 54308a2). The rect_range windows start 2 ms after the tone, before the offset loop has settled, and its error column subtracts the idle current from a sum that goes as sqrt(i^2 + 4 Is^2), so it reads low at 10 mVpk.
+
+| bench | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rect_coupling | coupling corner, Hz | 31.4 | | |
+| rect_coupling | attenuation VOUT to gate at 1 kHz | 5.95 | | |
+| rect_coupling | load on VOUT at 1 kHz, pF | 0.36 | | |
+| rect_range | G_ED, nS (ged_ns) | 93.7 | 102.4 | 78.3 |
+| rect_range | error against linear at 10 / 100 / 250 mVpk, dB | -1.52 / +0.35 / -0.22 | -0.75 / +0.06 / -0.73 | -3.60 / +1.24 / +1.09 |
+| rect_range | half-wave imbalance at 10 / 31.6 / 100 / 250 mVpk, dB | -0.52 / -0.47 / -0.15 / +0.89 | -0.35 / -0.32 / -0.04 / +0.88 | -0.21 / -0.40 / -0.10 / +1.25 |
+| rect_range | idle current into IRECT, pA | 244 | 134 | 750 |
+| rect_offset | offset without mismatch, mV | -0.41 | -0.43 | -0.25 |
+| rect_offset | half-wave gain mismatch without mismatch, % | 1.6 | 3.1 | 0.38 |
+
+Over 30 mismatch samples at tt (`signoff sim signoff/pumla.toml rect_offset --corner tt --samples 30`) the offset has a mean of -0.46 mV and a sigma of 0.16 mV, so |mean| + 3 sigma is 0.93 mV against the plan's 3 mV. The half-wave gain mismatch has a mean of 2.5 % and a sigma of 3.9 %. The same command on the cell before the offset loop (commit 63670fe) gave a mean of -1.39 mV and a sigma of 4.96 mV, so 16.3 mV, and a half-wave gain mismatch of 32 % mean and 8.0 % sigma, most of which was the pumped gate shift growing with level.
+
+With this rectifier the law bench (`signoff sim signoff/pumla.toml law --corner X`, extracted VGA core) gave:
+
+| corner | law_exponent | law_error_db | out_change_db | 1 / 100 mVpk in, mVpk out |
+|---|---|---|---|---|
+| tt | 0.2599 | 0.299 | 10.32 | 27.3 / 89.5 |
+| ss_cold | 0.2135 | 0.915 | 8.60 | 23.7 / 63.8 |
+| ff_hot | 0.2958 | 0.311 | 11.97 | 25.1 / 99.4 |
+
+Every level finished at every corner from a converged operating point (dynamic gmin stepping, no transient fallback). At tt the step bench gave a ratio spread of 0.172 dB and a dip of 0.0006 dB, and the thd bench -41.5 dBc at 83.0 mVpk.
+
 The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x.
 
 ## Peak detector figures
@@ -147,10 +173,11 @@ The currents on vc in the release state come from an operating point of a probed
 
 ## Open items
 
-- The rectifier's input-referred offset has a sigma of 3.5 to 4.7 mV over 30 samples, so |mean| + 3 sigma is about 11 to 16 mV against the plan's 3 mV. Sizing cannot reach it, because the attenuator multiplies every gate offset by 6 (see the failure note on offset). An offset-cancelling scheme is needed, and none has been built.
-- At ff_hot the rectifier passes 0.75 nA into IRECT with no signal (`rect_range`). That floor bends the law at ff_hot: iED reads 7.3 dB high at 10 mVpk and 1.7 dB high at 31.6 mVpk against the line through 100 mVpk (`pd_track`). The leakage comes from the NMOS output mirrors near V_GS = 0.
-- The half-wave gain mismatch is about 6 % at one sigma (tt, 30 samples). Because the detector holds the larger half-wave, it reads as a level error of about 3 % rather than as an offset.
-- At 250 mVpk the mean is 0.82 dB (tt) and 0.99 dB (ss_cold) low, close to the 1 dB limit.
+- At ss_cold the law sits near its limits with this rectifier: law_error 0.915 dB against 1 and output_change 8.60 dB against 8, and the 50 mVpk point moves by several millivolts with small changes to the split. The fade-in of each level still overloads VOUT, which pumps ga by about 16 mV, beyond the offset loop's range, and winds its integrator up. An anti-windup limit on vint and a symmetric gate stack have not been tried.
+- output_change at ff_hot is met by 0.03 dB. Most of it is now set by the controller's exponent there.
+- The offset loop crosses over near 170 Hz at tt, so tones below a few hundred hertz are read low (first-order estimate, not simulated).
+- The remaining half-wave gain mismatch (sigma 3.9 % at tt) comes from the copies of the offset loop against the output copies.
+- At ff_hot the mirror diodes still sit at 52 to 59 mV at the idle current, so the floor there is about 40 % above the sum of the follower currents (7 % at tt).
 - The gate tunnelling of the input pair through the pseudo-resistors moves the gate bias by several tens of millivolts at ss_cold. Its mismatch is not in the kit's mismatch model, so it is not in the offset figure.
 - The vc leakage check is not a bench in the repository yet.
 - The transients are fragile at ss_cold. `pd_track` stopped with "timestep too small" on the bias diode nodes at some step settings on the first cut. With reltol 1e-4 and trtol 1 the release deck stopped at the first zero crossing at ss_cold in some copies (failure note det-pd-ss-cold-zero-crossing). The operating point of the joined cells does not converge on its own (ngspice falls back to a transient operating point), because the floating gates and the hold node are held only by teraohm paths.

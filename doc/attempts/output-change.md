@@ -16,7 +16,7 @@ so at 1 mVpk the controller sets too little gain.
 | 3 | offset loop added; NMOS mirror diodes and copies 0.3/40 um (were 0.3/10 um); XK3 and XK4 0.3/10 um (were 1/4 um) | 10.81 dB | 9.36 dB | 12.55 dB (1 mVpk: 23.2, 100 mVpk: 98.5 mVpk) | yes |
 | 4 | as 3, PMOS mirrors XPN1, XPN2 (and the loop's XOR1, XOR2) 2/4 um (were 4/2 um) | | | 12.34 dB (1 mVpk: 23.9 mVpk) | yes |
 | 5 | as 4, XDP and XFP 4 um long (were 1 um) | | 9.43 dB | 12.19 dB (1 mVpk: 24.4 mVpk) | yes |
-| 6 | as 5, XDN and XDP each two 20 um instances, for half the standing current | 10.19 dB | 8.60 dB (50 mVpk: 56.1 mVpk) | 11.97 dB (1 mVpk: 25.1 mVpk) | yes |
+| 6 | as 5, XDN and XDP each two 20 um instances, for half the standing current | 10.32 dB | 8.60 dB (50 mVpk: 56.1 mVpk) | 11.97 dB (1 mVpk: 25.1 mVpk) | yes |
 | 7 | as 5, XDN two 20 um instances and XDP one | | 9.36 dB (50 mVpk: 57.3 mVpk) | 12.07 dB (1 mVpk: 24.7 mVpk) | no |
 
 Attempts 1 and 2 were law benches (`signoff sim signoff/pumla.toml law --corner ff_hot,ss_cold`) on a
@@ -39,10 +39,12 @@ simulates the extracted VGA core, and every operating point converged through dy
   mirror diodes now sit at 85 mV at ff_hot instead of 50 mV. The XPN change acts at ff_hot mostly
   (-9 % there, -3 % at tt), because XPN1 sat at only 58 mV of V_SG at ff_hot.
 - From attempt 5 on the change is set mostly by the controller's exponent at ff_hot (0.30), and each
-  further cut of the floor buys less. Attempt 6 meets the row at ff_hot by 0.03 dB.
+  further cut of the floor buys less. Attempt 6 meets the row at ff_hot by 0.03 dB, and it is the
+  rectifier of commit 54308a2. Its law_error at ss_cold is 0.915 dB and at tt 0.299 dB, with an
+  exponent of 0.2599 at tt. Attempt 7 was the same cell with one XDP instance.
 - At ss_cold the 50 mVpk point moves by several millivolts between attempts (63.2 mVpk in attempt 5,
   56.1 in attempt 6). Each level starts at the clamp gain, and the fade-in still overloads VOUT for
   2 to 4 ms. That pumps the signal gate up by about 16 mV, beyond the offset loop's range, and the
-  loop's integrator winds up to 0.83 V and takes about 20 ms to return (channel at ss_cold, 50 mVpk,
-  development copy of the law deck). The detector meanwhile holds the high reading for its release
+  loop's integrator winds up to 0.83 V and takes about 20 ms to return (channel at ss_cold, 50 mVpk, rectifier
+  of attempt 7, development copy of the law deck). The detector meanwhile holds the high reading for its release
   time, so the point is not settled within the 30 ms record.
