@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := mux_steps ctl_alpha ctl_stab bias_startup rect_range rect_offset rect_coupling pd_attack pd_track vga_gain vga_gm2 vga_thd vga_stab vga_noise
 SIM := signoff sim signoff/pumla.toml
 
-.PHONY: check test layout signoff law blocks law-mismatch step-mismatch clean
+.PHONY: check test layout signoff law blocks law-mismatch step-mismatch crossings sequencer flow clean
 
 # Test command of the project: measurement tests, then the whole sign-off of every configuration.
 check: test signoff
@@ -48,6 +48,14 @@ law-mismatch step-mismatch:
 # Short benches at the crossings of process, supply, temperature and passives that the three corners leave out; outside CI.
 crossings:
 	python3 tools/crossings.py
+
+# The sequencer's Icarus benches and its stock OpenROAD flow, one at a time.
+sequencer:
+	$(SIM) seq_reset
+	$(SIM) seq_sim
+
+flow:
+	$(SIM) seq_flow
 
 clean:
 	rm -rf build
