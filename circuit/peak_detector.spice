@@ -1,4 +1,4 @@
-.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD
+.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD PRE
 
 * BIAS
 XB0 IB_PD IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u ; takes IB_PD
@@ -80,6 +80,17 @@ XR10 r9 vpr r10 VDD sg13_lv_pmos w=0.5u l=10u
 XR11 r10 vpr r11 VDD sg13_lv_pmos w=0.5u l=10u
 XR12 r11 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 XC vc VDD cap_cmim w=155u l=155u ; 36 pF
+
+* PRESET
+* While PRE is high the T-switch pulls vc to VDD, where iED is smallest. Once PRE falls, XPN holds
+* tee at VSS, so XPT2 has vc as its source and VDD - vc of reverse gate drive, and what it passes into
+* vc is junction and gate current only (0.13 pA at ff_hot, against 1.7 pA for a plain 0.15/20 PMOS).
+XPI1 pre_b PRE VDD VDD sg13_lv_pmos w=0.3u l=1u
+XPI2 pre_b PRE pi VSS sg13_lv_nmos w=0.15u l=10u ; stacked and long, its leakage is the inverter's current with PRE low
+XPI3 pi PRE VSS VSS sg13_lv_nmos w=0.15u l=10u
+XPT1 tee pre_b VDD VDD sg13_lv_pmos w=0.15u l=10u ; long, its leakage flows through XPN all the time
+XPT2 vc pre_b tee VDD sg13_lv_pmos w=0.15u l=10u ; narrow and long, so it pulls vc out by under 2 pA when vc nears VDD
+XPN tee pre_b VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; small gate, an on NMOS tunnels about 4 nA per square micrometre at ff_hot
 
 * OUTPUT
 XO1 o1 o1 VDD VDD sg13_lv_pmos w=1u l=2u ; copy of the input stack
