@@ -33,10 +33,8 @@ XMQD Q VCM VDD VDD sg13_lv_pmos w=0.3u l=8u ; supply detector
 XMQN Q NX VSS VSS sg13_lv_nmos w=1u l=8u ; 10 nA threshold
 XMG1 PB1 SU VDD VDD sg13_lv_pmos w=0.3u l=2u
 XMG2 PB1 Q VDD VDD sg13_lv_pmos w=0.3u l=2u
-XMG5 PB1 RDY VDD VDD sg13_lv_pmos w=0.3u l=2u
 XMG3 PB1 SU NG VSS sg13_lv_nmos w=0.3u l=2u
-XMG4 NG Q NG2 VSS sg13_lv_nmos w=0.3u l=2u
-XMG6 NG2 RDY VSS VSS sg13_lv_nmos w=0.3u l=2u
+XMG4 NG Q VSS VSS sg13_lv_nmos w=0.3u l=2u
 XMI3 PB2 PB1 VDD VDD sg13_lv_pmos w=0.3u l=2u
 XMI4 PB2 PB1 VSS VSS sg13_lv_nmos w=0.3u l=2u
 XMI5 PRE PB2 VDD VDD sg13_lv_pmos w=1u l=0.5u ; rail-to-rail output
@@ -59,18 +57,6 @@ XR2g VC6 VC7 VSS rppd w=0.5u l=615u
 XR2h VC7 VD VSS rppd w=0.5u l=615u
 XMVD VD VD VSS VSS sg13_lv_nmos w=2u l=2u
 XPVCM VCM VSS cparasitic c=20f
-
-* VCM READY
-* While PRE is high, VCM also charges the servo's and the VGA's precharged capacitors (about 44 pF).
-* On the 10 us ramp SU and Q are high within 20 us, long before VCM, so PRE waits for RDY as well.
-* Three copies of XMVD in series take a third of the string current against one unit, so RDY rises
-* once the string carries three of its four units.
-XMVR1 VRC VD VR1C VSS sg13_lv_nmos w=2u l=2u ; copies of XMVD
-XMVR2 VR1C VD VR2C VSS sg13_lv_nmos w=2u l=2u
-XMVR3 VR2C VD VSS VSS sg13_lv_nmos w=2u l=2u
-XMVS VRC VP VDD VDD sg13_lv_pmos w=2u l=10u ; one unit
-XMVI1 RDY VRC VDD VDD sg13_lv_pmos w=0.3u l=2u
-XMVI2 RDY VRC VSS VSS sg13_lv_nmos w=0.3u l=2u
 
 * SOURCED OUTPUTS
 XMO1 IREF2 VP VDD VDD sg13_lv_pmos w=2u l=10u ; two units, 60 nA

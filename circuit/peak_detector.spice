@@ -82,15 +82,13 @@ XR12 r11 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 XC vc VDD cap_cmim w=155u l=155u ; 36 pF
 
 * PRESET
-* While PRE is high the T-switch pulls vc to VDD, where iED is smallest. Once PRE falls, XPN holds
-* tee at VSS, so XPT2 has vc as its source and VDD - vc of reverse gate drive, and what it passes into
-* vc is junction and gate current only (0.13 pA at ff_hot, against 1.7 pA for a plain 0.15/20 PMOS).
+* While PRE is high, XPS ties vc to the log node, which then carries only the rectifier's idle current
+* because the rectifier's gates are held at their bias, so vc starts at the no-signal level. A switch
+* to VDD left vc where the attack loop has no DC balance, and the channel operating point failed.
+* With PRE low XPS sees VDD - vc of reverse gate drive and little junction bias, and passes 0.2 pA at ff_hot.
 XPI1 pre_b PRE VDD VDD sg13_lv_pmos w=0.3u l=1u
-XPI2 pre_b PRE pi VSS sg13_lv_nmos w=0.15u l=10u ; stacked and long, its leakage is the inverter's current with PRE low
-XPI3 pi PRE VSS VSS sg13_lv_nmos w=0.15u l=10u
-XPT1 tee pre_b VDD VDD sg13_lv_pmos w=0.15u l=10u ; long, its leakage flows through XPN all the time
-XPT2 vc pre_b tee VDD sg13_lv_pmos w=0.15u l=10u ; narrow and long, so it pulls vc out by under 2 pA when vc nears VDD
-XPN tee pre_b VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; small gate, an on NMOS tunnels about 4 nA per square micrometre at ff_hot
+XPI2 pre_b PRE VSS VSS sg13_lv_nmos w=0.15u l=20u ; long, its leakage is the inverter's current with PRE low
+XPS vc pre_b IRECT VDD sg13_lv_pmos w=0.15u l=1u
 
 * OUTPUT
 XO1 o1 o1 VDD VDD sg13_lv_pmos w=1u l=2u ; copy of the input stack
