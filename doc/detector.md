@@ -21,6 +21,7 @@ The hold node vc has a 36 pF cmim to VDD and drives an identical stack XO1/XO2, 
 - Attack. A PMOS-input OTA (1.8 to 2.5 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, and a PMOS diode XD takes the current when the OTA pushes. XG's gate vgg comes from a replica pair fed by one release unit (XF1, 0.16 nA at tt). The XD replica XGF2 is 16 times XD, so at balance XG and XD share about a quarter of that current (about 40 pA at tt) and m never floats, while the XG replica XGF1 runs at four times the current density of XG. When the OTA pushes, XG's current falls to about 0.5 pA at tt and 2.3 pA at ff_hot; when it pulls, XG passes the whole current and lowers vc, which raises iED. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C. A one-way device alone let m run rail to rail and stalled the channel transient (failure note det-pd-attack-node-slew).
 - Output stage lift. XD and XGF2 have their gate on the node lift, four PMOS diodes below VDD, which a 1.1 nA copy of vq loads. At ss_cold four V_SG exceed the supply and lift rests on VSS, as the gates did before. At ff_hot lift rises to about 0.48 V and m with it, because an lv NMOS there needs a V_GS below zero for tens of picoamperes. With the gates on VSS, m stayed within 0.16 V of VSS at ff_hot, XG drew 26 to 35 pA out of vc during the release, and in pull XA4 had no drain voltage, which slowed the attack (failure note det-pd-ff-hot-output-stage).
 - Release. A PMOS current of about 13 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps (1/27, 1/8 and 1/12), each made of one device width (0.5 um fingers and series stacks) so that the ratio does not move with the narrow-width threshold shift. Because I_R goes as UT/R, tau_r goes as n R C, like tau_a. The channel's release bench reads the 63 % point of iED itself for a 10 dB fall, which comes at about 0.56 tau_r, so tau_r is set near 200 ms for a bench figure near 110 ms at tt (failure note det-pd-release-short).
+- Preset. While PRE is high, a PMOS switch XPS ties vc to the log node. The rectifier's gates are held at their bias at the same time, so the log node carries only the rectifier's idle current, and vc starts from the no-signal level, where iED is smallest and the gain goes to its clamp. Once PRE falls the attack brings vc down to the level of the tone at its slew rate (2 nA into 36 pF, about 55 mV/ms at tt). XPS takes the inverted PRE from an inverter inside the cell. With PRE low its gate is at VDD and both its ends at or below vc, so it passes 0.18 pA into vc at ff_hot with vc at 0.9 V, against a release current of 21 pA there. A switch to VDD broke the channel operating point (failure note det-pd-preset). On a 10 us ramp the cmim to VDD carries vc up with the supply anyway, and the preset matters on slow ramps.
 
 Between attacks vc drops by only T/2 / tau_r in log terms per half period, so the ripple of iED is below 1 % peak-to-peak at 1 kHz. At tt the settled iED is about 0.97 of the peak of the rectified current, because the attack only acts near each peak.
 
@@ -31,7 +32,7 @@ Between attacks vc drops by only T/2 / tau_r in log terms per half period, so th
 | VOUT | rectifier | input, 0.36 pF load (schematic estimate from the `rect_coupling` bench) |
 | VCM | rectifier | gates and one coupling cmim only |
 | IB_RECT | rectifier | 30 nA in, ends in an NMOS diode (0.19 to 0.31 V) |
-| PRE | rectifier | high holds both floating gates at their bias |
+| PRE | both | high holds the rectifier's floating gates at their bias and ties the detector's vc to its log node |
 | IRECT | both | current flows from the peak detector into the rectifier; node at 0.3 to 1.1 V |
 | IB_PD | peak detector | 30 nA in, ends in an NMOS diode |
 | IED | peak detector | NMOS drain, draws iED out of the controller's PMOS log diode |
@@ -86,7 +87,7 @@ Every figure is schematic and comes from `signoff sim /tmp/dev_det/dev_det.toml 
 
 Over 30 mismatch samples at tt (`signoff sim /tmp/dev_det/dev_det.toml rect_offset --corner tt --samples 30`, schematic) the offset has a mean of -1.1 mV and a sigma of 3.45 mV, so |mean| + 3 sigma is 11.5 mV. The half-wave gain mismatch has a sigma of 6.0 %. Two earlier 30-sample runs, made before the precharge switches became NMOS (which changes the random draws but not the devices that set the offset), gave 4.7 mV at tt and 4.6 mV at ff_hot. The spread between runs shows how loosely 30 samples pin sigma down.
 
-The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x.
+The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x. The preset switch adds 0.18 pA there (vc at 0.9 V), measured as the difference between copies of the cell with and without the switch, each with vc held by a source (operating point, development deck, failure note det-pd-preset).
 
 ## Peak detector figures
 

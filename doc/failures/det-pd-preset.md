@@ -1,22 +1,25 @@
 # Detector preset
 
-The hold node vc needs a preset to its no-signal state (vc at VDD, iED smallest) while PRE is high. Two forms failed before the present one.
+The hold node vc needs a preset to its no-signal state while PRE is high, so that a power-up does not leave the detector reading a large iED. Three forms failed before the present one.
 
-- An NMOS switch from VDD to vc with PRE on its gate (0.3/0.5 um) made the channel `.op` at tt fall back to the transient operating point, which it does not do without the switch. With PRE low the device sits at V_GS = -0.8 V.
+- An NMOS switch from VDD to vc with PRE on its gate (0.3/0.5 um) made the channel `.op` at tt fall back to the transient operating point, which it does not do without the switch.
 - A PMOS switch pair (two 0.3/4 um in series) driven by an inverted PRE leaked 6.2 pA at ff_hot with vc at 1.0 V, against a release current of about 46 pA there at the time. The plan asks for at least 20 times the node leakage.
+- A T-switch from VDD (0.15/10 um PMOS devices, the middle node held at VSS by an NMOS while PRE is low) leaked only 0.14 pA at ff_hot, but the channel `.op` failed again: at ss_cold with the bias block as it is, and at tt with a changed bias block. The solver fell back to a transient point with vc near VDD and VOUT at 0.85 to 0.87 V.
 
-Cause: a PMOS with its gate at VDD and its source at VDD is off only by its threshold. Its channel current at ff_hot goes with W/L, and a series stack helps little because the inner nodes sit within about 40 mV of VDD. On the present cell, whose release current is 21 pA at ff_hot, a single 0.15/20 um device passes 1.7 pA at vc = 1.0 V, and four in series 0.57 pA, which is 1/37 of the release.
+Cause of the leakage: a PMOS with its gate and source at VDD is off only by its threshold. Its channel current at ff_hot goes with W/L, and a series stack helps little because the inner nodes sit within about 40 mV of VDD. A single 0.15/20 um device passes 1.7 pA at vc = 1.0 V, and four in series 0.57 pA.
 
-Fix: a T-switch whose middle node is pulled to VSS while it is off. XPT1 (VDD to tee) and XPT2 (tee to vc) are driven by the inverted PRE, and XPN holds tee at VSS when PRE is low. XPT2 then has vc as its source and a gate VDD - vc above it (0.3 V at ff_hot), so its channel current is about e^-8 of the plain switch and what reaches vc is junction and gate current. Holding tee near vc instead would need a follower of vc. XPN is short because an NMOS that is on tunnels about 4 nA per square micrometre of gate at ff_hot, and a 0.15/4 um device took 2.2 nA from the supply this way.
+Cause of the operating point failures: the solver's gmin and source stepping start with PRE high, so any switch to VDD puts vc at VDD, far from the point where the attack OTA balances the release. vc reaches that point only through the one-way output device XG, and the continuation broke when PRE fell. The same happened with the NMOS switch.
+
+Fix: while PRE is high, a PMOS switch (0.15/1 um, gate on PRE inverted inside the cell) ties vc to the log node. The rectifier's gates are held at their bias at the same time, so the log node carries only the rectifier's idle current and sits at the no-signal level, and the attack loop balances there too. With PRE low both ends of the switch sit at or below vc, its gate at VDD, so it is off by VDD - vc, and its junction sees only VDD - vc of reverse bias.
 
 | quantity (vc held, PRE low) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vc, V | 0.6 | 0.4 | 0.9 / 1.0 |
-| switch current into vc, pA | 0.027 | 0.005 | 0.17 / 0.14 |
+| switch current into vc, pA | 0.03 | 0.01 | 0.18 / 0.20 |
 | release current into vc, pA | 12.8 | 10.3 | 21.1 |
 
-At ff_hot the release current is 120 times the switch current. When vc comes within about 0.1 V of VDD the current reverses and XPT2 takes up to 1.5 pA out of vc, which only sets where a quiet channel rests. With PRE low the inverter and XPN add about 0.8 nA of supply current at ff_hot.
+At ff_hot the release current is more than 100 times the switch current. With an NMOS switch of 0.15/1 um in the same place the current was 0.36 to 0.74 pA out of vc at ff_hot, from the drain junction to the substrate and gate-induced drain leakage, which is why a PMOS was used. With PRE low the inverter adds 0.67 nA of supply current at ff_hot.
 
-The switch current is the difference of the current into a source that holds vc, between a copy of the new cell and a copy of the cell without the preset, each with vc brought out as a port, 5 nA drawn from IRECT and IB_PD from an ideal source at 30, 24.8 and 38.1 nA (operating point swept over vc, development deck). The release row is from the detector notes.
+The switch current is the difference of the current into a source that holds vc, between a copy of the new cell and a copy of the cell without the preset, each with vc brought out as a port, 5 nA drawn from IRECT and IB_PD from an ideal source at 30, 24.8 and 38.1 nA (operating points swept over vc, development deck). The release row is from the detector notes. The channel `.op` with the new cell converges through dynamic gmin stepping at tt, ss_cold and ff_hot (development deck, VIN grounded through 10 kOhm, extracted VGA core).
 
-Every figure in this note is from the schematic, in development decks run outside the repository.
+Every figure in this note is from the schematic peak detector, in development decks run outside the repository.
