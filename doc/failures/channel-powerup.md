@@ -15,3 +15,31 @@ Gm2 now holds VOUT's DC and the servo is proportional, so VOUT no longer depends
 ## Run on the present cells
 
 `signoff sim signoff/pumla.toml channel_startup --corner tt` (schematic, 1 mVpk, 90 ms) printed channel_settle_fast_ms = 71 and channel_settle_slow_ms = 75, and neither figure is a settled channel. After the 10 us ramp VOUT sits at 1.14 V with about 1 mV of tone for the whole record: the channel latches at the upper rail. After the 10 ms ramp VOUT's DC is at VCM from 20 ms on, but the tone grows only at the release rate (3.9 mVpk at 20 ms, 27 mVpk at 85 ms), because power-up leaves the detector's hold node at a large iED and there is no preset. Both stay open.
+
+## Run with the detector preset
+
+The peak detector now has a PRE input (det-pd-preset), and the power-up deck prints PRE's fall, the time from PRE's fall after which the 1 ms mean of VOUT - VCM stays within 40 mV, and the amplitude and offset of the last 10 ms. The record is 60 ms. Each row below is from `signoff sim signoff/pumla.toml channel_startup --corner X` (ff_hot with `--out build/signoff/cs_ff`), extracted VGA core, schematic elsewhere. channel_settle is measured from the start of the ramp, against the mean of the last 10 cycles. The law bench gives 26.4, 23.6 and 20.1 mVpk at 1 mVpk for the three corners.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PRE falls, 10 us ramp, ms (pre_fall_fast_ms) | 0.011 | 0.014 | 0.009 |
+| PRE falls, 10 ms ramp, ms (pre_fall_slow_ms) | 7.17 | 8.76 | 5.88 |
+| VOUT within 40 mV of VCM after PRE falls, 10 us / 10 ms ramp, ms | 0 / 5 | 5 / 0 | 4 / 7 |
+| end amplitude, 10 us / 10 ms ramp, mVpk | 26.6 / 25.5 | 24.5 / 23.3 | 16.6 / 2.6 |
+| end offset, 10 us / 10 ms ramp, mV | -5.6 / -4.7 | -7.4 / -7.1 | -1.2 / -6.2 |
+| channel_settle, 10 us / 10 ms ramp, ms | 11 / 45 | 18 / 22 | 48 / 50 |
+
+The latch at 1.14 V did not appear at any corner. Its cause is in the note on PRE falling before VCM: the early release together with a servo that compared VS with VCM itself. The servo's own reference low-pass removed the second part before this run.
+
+VOUT's DC meets the 40 mV within 10 ms of PRE's fall at every corner and on both ramps. The output level does not settle everywhere:
+- tt, 10 ms ramp: the envelope dips to 15.3 mVpk at 18 ms and climbs at the release rate, 25.0 mVpk at 57 ms. The 45 ms figure is against an end level that is still rising.
+- ff_hot, both ramps: the gain collapses after PRE falls (0.75 mVpk at 15 ms on the slow ramp) and recovers at the release rate, so neither channel is settled at 60 ms and both settle figures only mark the end of the record.
+- ss_cold settles on both ramps, within 0.3 dB of the law bench.
+
+## Why the level dips after PRE falls
+
+PRE releases the AC-coupled inputs while a tone is present, and they store its value at that instant. After the slow ramp at tt, VIN was 0.88 mV when PRE fell at 7.17 ms, and Gm1's gates then held -0.28 to -0.35 mV of difference for about 5 ms (A1 = 0.43), which put VOUT's mean 41 to 59 mV below VCM (development deck, one channel, extracted VGA core). The rectifier is coupled with a 0.55 Hz corner, so it reads that excursion as level, the detector attacks too far, and the release brings the gain back.
+
+At ff_hot the slow ramp releases PRE at VDD = 0.78 V, where VOUT is still 65 mV above VCM. G2N, which tracks VOUT while PRE is high, keeps that 63 mV against G2P once PRE falls, and Gm2 then pulls VOUT's mean down to 0.24 V (0.34 V with the detector of the earlier commit, without a preset). The rectifier gates held up to -32 mV of difference, and the gain node IGV fell from 0.48 V to 0.11 V within 8 ms. The same development deck with the earlier peak detector (no preset) collapses the same way, so the preset is not its cause. The preset starts vc from the rectifier's idle level, which at ff_hot is only a few decibels below regulation, and that makes the collapse somewhat deeper (vc 0.49 V instead of 0.65 V at PRE's fall).
+
+Fix: open. The detector now starts from its no-signal state. The dip comes from what the VGA and the rectifier hold when PRE falls with a tone present, and at ff_hot from a PRE that falls before the VGA holds VOUT at VCM on the slow ramp. The 10 us ramp at ff_hot was not analysed further.
