@@ -97,10 +97,12 @@ The rows below come from the present peak detector with the other cells of commi
 |---|---|---|---|---|---|
 | release_time (release.tau_r_ms), ms | 50 to 200 | earlier | 49.4 | 64.7 | 55.2 |
 | release_time (release.tau_r_ms), ms | 50 to 200 | present | 110.4 | 142.9 | 68.5 |
+| release_time (release.tau_r_ms), ms | 50 to 200 | with preset | 110.1 | 142.8 | 67.9 |
 | attack_time_constant (attack.tau_ms), ms | 1 to 5 | earlier | 3.73 | 4.18 | 6.24 |
 | attack_time_constant (attack.tau_ms), ms | 1 to 5 | present | 3.70 | 4.21 | 3.20 |
+| attack_time_constant (attack.tau_ms), ms | 1 to 5 | with preset | 3.71 | 4.22 | 2.84 |
 
-The law bench at tt (`signoff sim signoff/pumla.toml law --corner tt`) gave an exponent of 0.2559, a law error of 0.18 dB and an output change of 10.36 dB with the present cell, and the step bench at tt a ratio spread of 0.052 dB and a dip of 0.022 dB. The operating points of the release and attack decks converge at every corner, at ss_cold through dynamic gmin stepping, and neither run printed "Transient op started". With reltol 1e-4 and trtol 1 the attack deck at ss_cold had fallen back to the transient operating point, with the earlier cell as well as with the present one.
+The rows marked with preset are from the cell with its PRE input, at commit b115a67 with the channel's other cells unchanged (`signoff sim signoff/pumla.toml BENCH --corner X`, one corner a run). With it the law bench gave a law error of 0.19, 0.74 and 0.51 dB and an output change of 10.22, 9.07 and 12.89 dB at tt, ss_cold and ff_hot, as before the preset, and its operating point converged at every corner with no transient fallback. Earlier, the law bench at tt (`signoff sim signoff/pumla.toml law --corner tt`) gave an exponent of 0.2559, a law error of 0.18 dB and an output change of 10.36 dB with the present cell, and the step bench at tt a ratio spread of 0.052 dB and a dip of 0.022 dB. The operating points of the release and attack decks converge at every corner, at ss_cold through dynamic gmin stepping, and neither run printed "Transient op started". With reltol 1e-4 and trtol 1 the attack deck at ss_cold had fallen back to the transient operating point, with the earlier cell as well as with the present one.
 
 The block benches were run with `signoff sim signoff/pumla.toml pd_attack --corner tt,ss_cold,ff_hot -j 2` (and the same for `pd_track`), and at the crossed corners of the crossings notes with `python3 tools/crossings.py --bench pd_attack`.
 
@@ -143,6 +145,7 @@ The currents on vc in the release state come from an operating point of a probed
 - At 250 mVpk the mean is 0.82 dB (tt) and 0.99 dB (ss_cold) low, close to the 1 dB limit.
 - The gate tunnelling of the input pair through the pseudo-resistors moves the gate bias by several tens of millivolts at ss_cold. Its mismatch is not in the kit's mismatch model, so it is not in the offset figure.
 - The vc leakage check is not a bench in the repository yet.
+- The preset starts vc from the rectifier's idle level. At ff_hot that level is only a few decibels below regulation at 1 mVpk, because the idle current is high there.
 - The transients are fragile at ss_cold. `pd_track` stopped with "timestep too small" on the bias diode nodes at some step settings on the first cut. With reltol 1e-4 and trtol 1 the release deck stopped at the first zero crossing at ss_cold in some copies (failure note det-pd-ss-cold-zero-crossing). The operating point of the joined cells does not converge on its own (ngspice falls back to a transient operating point), because the floating gates and the hold node are held only by teraohm paths.
 - The release current at ff_hot is 1.65 times its tt value against 1.27 for IB_PD. The vq diode sits at 58 mV (2 UT) at ff_hot, so its output stack runs saturated against a diode that is not, which we estimate raises the current by about 16 %. release_time at ff_hot is 68.5 ms against the 50 ms limit.
 - XG still takes 2 to 3 pA from vc during the release at ff_hot and the fast, hot crossings, 11 to 17 % of the release current there.
