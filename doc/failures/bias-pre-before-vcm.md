@@ -16,6 +16,8 @@ What it does (channel, fast ramp, tt, development deck):
 
 With VS and VCF at 0.07 V the servo's G4 pair has no gate drive, and at the pseudo-resistor stacks' rate the two nodes need hundreds of milliseconds to reach VCM.
 
+At ff_hot this costs the output level. After the 10 us ramp PRE fell at 8.9 us with VCM at 0.052 V, G2P was released at 0.14 V and rose only to 0.39 V by 7 ms, and VOUT's mean stayed 240 to 55 mV below VCM for the first 3 ms. The rectifier's gates held -39 mV of difference from that excursion, the detector read it as level, and the output fell to 6 to 7 mVpk (development deck, one channel, present cells). The power-up bench at ff_hot then ends at 16.6 mVpk against 20.1 mVpk on the law bench (channel power-up note).
+
 ## The latch at 1.14 V
 
 The cells from before the servo had its own reference low-pass (the servo compared VS with VCM itself) latched on this. VS was released at 0.087 V and read as VOUT 0.4 V low, G4 drove VOUT into the upper rail, and at 1.12 to 1.15 V the NMOS elements of VS's stack are cut off, so VS could not follow (0.137 V at 15 ms) and VOUT stayed there for the whole 15 ms record. That is the latch of the channel power-up note. With the present servo VS and VCF are released together, their difference is zero, and the latch does not form. Both still start near VSS.

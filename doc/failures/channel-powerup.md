@@ -42,4 +42,4 @@ PRE releases the AC-coupled inputs while a tone is present, and they store its v
 
 At ff_hot the slow ramp releases PRE at VDD = 0.78 V, where VOUT is still 65 mV above VCM. G2N, which tracks VOUT while PRE is high, keeps that 63 mV against G2P once PRE falls, and Gm2 then pulls VOUT's mean down to 0.24 V (0.34 V with the detector of the earlier commit, without a preset). The rectifier gates held up to -32 mV of difference, and the gain node IGV fell from 0.48 V to 0.11 V within 8 ms. The same development deck with the earlier peak detector (no preset) collapses the same way, so the preset is not its cause. The preset starts vc from the rectifier's idle level, which at ff_hot is only a few decibels below regulation, and that makes the collapse somewhat deeper (vc 0.49 V instead of 0.65 V at PRE's fall).
 
-Fix: open. The detector now starts from its no-signal state. The dip comes from what the VGA and the rectifier hold when PRE falls with a tone present, and at ff_hot from a PRE that falls before the VGA holds VOUT at VCM on the slow ramp. The 10 us ramp at ff_hot was not analysed further.
+Fix: open. The detector now starts from its no-signal state. The dip comes from what the VGA and the rectifier hold when PRE falls with a tone present, and at ff_hot from a PRE that falls before the VGA holds VOUT at VCM on the slow ramp. After the 10 us ramp at ff_hot the collapse comes from PRE falling before VCM, which releases Gm2's gates near VSS (note bias-pre-before-vcm).
