@@ -32,6 +32,7 @@ The hold node vc has a 36 pF cmim to VDD and drives an identical stack XO1/XO2, 
 - Attack. A PMOS-input OTA (1.8 to 2.5 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, and a PMOS diode XD takes the current when the OTA pushes. XG's gate vgg comes from a replica pair fed by one release unit (XF1, 0.16 nA at tt). The XD replica XGF2 is 16 times XD, so at balance XG and XD share about a quarter of that current (about 40 pA at tt) and m never floats, while the XG replica XGF1 runs at four times the current density of XG. When the OTA pushes, XG's current falls to about 0.5 pA at tt and 2.3 pA at ff_hot; when it pulls, XG passes the whole current and lowers vc, which raises iED. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C. A one-way device alone let m run rail to rail and stalled the channel transient (failure note det-pd-attack-node-slew).
 - Output stage lift. XD and XGF2 have their gate on the node lift, four PMOS diodes below VDD, which a 1.1 nA copy of vq loads. At ss_cold four V_SG exceed the supply and lift rests on VSS, as the gates did before. At ff_hot lift rises to about 0.48 V and m with it, because an lv NMOS there needs a V_GS below zero for tens of picoamperes. With the gates on VSS, m stayed within 0.16 V of VSS at ff_hot, XG drew 26 to 35 pA out of vc during the release, and in pull XA4 had no drain voltage, which slowed the attack (failure note det-pd-ff-hot-output-stage).
 - Release. A PMOS current of about 13 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps (1/27, 1/8 and 1/12), each made of one device width (0.5 um fingers and series stacks) so that the ratio does not move with the narrow-width threshold shift. Because I_R goes as UT/R, tau_r goes as n R C, like tau_a. The channel's release bench reads the 63 % point of iED itself for a 10 dB fall, which comes at about 0.56 tau_r, so tau_r is set near 200 ms for a bench figure near 110 ms at tt (failure note det-pd-release-short).
+- Preset. While PRE is high, a PMOS switch XPS ties vc to the log node. The rectifier's gates are held at their bias at the same time, so the log node carries only the rectifier's idle current, and vc starts from the no-signal level, where iED is smallest and the gain goes to its clamp. Once PRE falls the attack brings vc down to the level of the tone at its slew rate (2 nA into 36 pF, about 55 mV/ms at tt). XPS takes the inverted PRE from an inverter inside the cell. With PRE low its gate is at VDD and both its ends at or below vc, so it passes 0.18 pA into vc at ff_hot with vc at 0.9 V, against a release current of 21 pA there. A switch to VDD broke the channel operating point (failure note det-pd-preset). On a 10 us ramp the cmim to VDD carries vc up with the supply anyway, and the preset matters on slow ramps.
 
 Between attacks vc drops by only T/2 / tau_r in log terms per half period, so the ripple of iED is below 1 % peak-to-peak at 1 kHz. At tt the settled iED is about 0.97 of the peak of the rectified current, because the attack only acts near each peak.
 
@@ -42,7 +43,7 @@ Between attacks vc drops by only T/2 / tau_r in log terms per half period, so th
 | VOUT | rectifier | input, 0.36 pF load (schematic estimate from the `rect_coupling` bench) |
 | VCM | rectifier | gates and one coupling cmim only |
 | IB_RECT | rectifier | 30 nA in, ends in an NMOS diode (0.19 to 0.31 V) |
-| PRE | rectifier | high holds both floating gates at their bias |
+| PRE | both | high holds the rectifier's floating gates at their bias and ties the detector's vc to its log node |
 | IRECT | both | current flows from the peak detector into the rectifier; node at 0.3 to 1.1 V |
 | IB_PD | peak detector | 30 nA in, ends in an NMOS diode |
 | IED | peak detector | NMOS drain, draws iED out of the controller's PMOS log diode |
@@ -123,7 +124,7 @@ With this rectifier the law bench (`signoff sim signoff/pumla.toml law --corner 
 
 Every level finished at every corner from a converged operating point (dynamic gmin stepping, no transient fallback). At tt the step bench gave a ratio spread of 0.172 dB and a dip of 0.0006 dB, and the thd bench -41.5 dBc at 83.0 mVpk.
 
-The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x.
+The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x. The preset switch adds 0.18 pA there (vc at 0.9 V), measured as the difference between copies of the cell with and without the switch, each with vc held by a source (operating point, development deck, failure note det-pd-preset).
 
 ## Peak detector figures
 
@@ -133,10 +134,12 @@ The rows below come from the present peak detector with the other cells of commi
 |---|---|---|---|---|---|
 | release_time (release.tau_r_ms), ms | 50 to 200 | earlier | 49.4 | 64.7 | 55.2 |
 | release_time (release.tau_r_ms), ms | 50 to 200 | present | 110.4 | 142.9 | 68.5 |
+| release_time (release.tau_r_ms), ms | 50 to 200 | with preset | 110.1 | 142.8 | 67.9 |
 | attack_time_constant (attack.tau_ms), ms | 1 to 5 | earlier | 3.73 | 4.18 | 6.24 |
 | attack_time_constant (attack.tau_ms), ms | 1 to 5 | present | 3.70 | 4.21 | 3.20 |
+| attack_time_constant (attack.tau_ms), ms | 1 to 5 | with preset | 3.71 | 4.22 | 2.84 |
 
-The law bench at tt (`signoff sim signoff/pumla.toml law --corner tt`) gave an exponent of 0.2559, a law error of 0.18 dB and an output change of 10.36 dB with the present cell, and the step bench at tt a ratio spread of 0.052 dB and a dip of 0.022 dB. The operating points of the release and attack decks converge at every corner, at ss_cold through dynamic gmin stepping, and neither run printed "Transient op started". With reltol 1e-4 and trtol 1 the attack deck at ss_cold had fallen back to the transient operating point, with the earlier cell as well as with the present one.
+The rows marked with preset are from the cell with its PRE input, at commit b115a67 with the channel's other cells unchanged (`signoff sim signoff/pumla.toml BENCH --corner X`, one corner a run). With it the law bench gave a law error of 0.19, 0.74 and 0.51 dB and an output change of 10.22, 9.07 and 12.89 dB at tt, ss_cold and ff_hot, as before the preset, and its operating point converged at every corner with no transient fallback. Earlier, the law bench at tt (`signoff sim signoff/pumla.toml law --corner tt`) gave an exponent of 0.2559, a law error of 0.18 dB and an output change of 10.36 dB with the present cell, and the step bench at tt a ratio spread of 0.052 dB and a dip of 0.022 dB. The operating points of the release and attack decks converge at every corner, at ss_cold through dynamic gmin stepping, and neither run printed "Transient op started". With reltol 1e-4 and trtol 1 the attack deck at ss_cold had fallen back to the transient operating point, with the earlier cell as well as with the present one.
 
 The block benches were run with `signoff sim signoff/pumla.toml pd_attack --corner tt,ss_cold,ff_hot -j 2` (and the same for `pd_track`), and at the crossed corners of the crossings notes with `python3 tools/crossings.py --bench pd_attack`.
 
@@ -180,6 +183,7 @@ The currents on vc in the release state come from an operating point of a probed
 - At ff_hot the mirror diodes still sit at 52 to 59 mV at the idle current, so the floor there is about 40 % above the sum of the follower currents (7 % at tt).
 - The gate tunnelling of the input pair through the pseudo-resistors moves the gate bias by several tens of millivolts at ss_cold. Its mismatch is not in the kit's mismatch model, so it is not in the offset figure.
 - The vc leakage check is not a bench in the repository yet.
+- The preset starts vc from the rectifier's idle level. At ff_hot that level is only a few decibels below regulation at 1 mVpk, because the idle current is high there.
 - The transients are fragile at ss_cold. `pd_track` stopped with "timestep too small" on the bias diode nodes at some step settings on the first cut. With reltol 1e-4 and trtol 1 the release deck stopped at the first zero crossing at ss_cold in some copies (failure note det-pd-ss-cold-zero-crossing). The operating point of the joined cells does not converge on its own (ngspice falls back to a transient operating point), because the floating gates and the hold node are held only by teraohm paths.
 - The release current at ff_hot is 1.65 times its tt value against 1.27 for IB_PD. The vq diode sits at 58 mV (2 UT) at ff_hot, so its output stack runs saturated against a diode that is not, which we estimate raises the current by about 16 %. release_time at ff_hot is 68.5 ms against the 50 ms limit.
 - XG still takes 2 to 3 pA from vc during the release at ff_hot and the fast, hot crossings, 11 to 17 % of the release current there.
