@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure import law, tone
 from measure.waveform import MeasureError, load, load_scalar
 
@@ -110,6 +112,34 @@ def report_dr(arguments):
     print(f"dr_db = {20 * math.log10(largest / math.sqrt(2) / noise):.3f}")
 
 
+def report_sequence(arguments):
+    time, values = load(run_folder(arguments) / arguments.file, columns=6)
+    vout, selects, done = values[:, 0], values[:, 1:5], values[:, 5]
+    high = 0.5 * np.max(selects)
+    if high <= 0:
+        raise MeasureError("no forced weight was ever selected")
+    levels = []
+    for weight, select in enumerate(selects.T):
+        on = np.flatnonzero(select > high)
+        if on.size == 0:
+            raise MeasureError(f"GSEL{weight} was never raised")
+        stop = time[on[-1]] - arguments.guard
+        start = stop - arguments.cycles / TONE_HZ
+        if start < time[on[0]]:
+            raise MeasureError(f"GSEL{weight} was high for less than {arguments.cycles} cycles")
+        levels.append(tone.amplitude(time, vout, TONE_HZ, start, arguments.cycles))
+    done_on = np.flatnonzero(done > 0.5 * np.max(selects))
+    if done_on.size == 0 or time[done_on[0]] < time[np.flatnonzero(selects[:, 3] > high)[-1]]:
+        raise MeasureError("DONE was not raised after the last state")
+    errors = []
+    for weight in range(1, 4):
+        step = 20 * math.log10(levels[weight] / levels[0])
+        print(f"step_{6 * weight}_db = {step:.4f}")
+        errors.append(abs(step - 20 * math.log10(2 ** weight)))
+    print(f"vout_1x_mvpk = {1e3 * levels[0]:.4f}")
+    print(f"step_error_db = {max(errors):.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
@@ -138,6 +168,11 @@ def main(argv=None):
     dr_parser.add_argument("--cycles", type=int, default=10)
     dr_parser.add_argument("--limit-dbc", type=float, default=-40.0)
     dr_parser.set_defaults(action=report_dr)
+    sequence_parser = commands.add_parser("sequence", help="forced gain steps that the sequencer set, from sequence.txt")
+    sequence_parser.add_argument("--file", default="sequence.txt")
+    sequence_parser.add_argument("--cycles", type=int, default=6)
+    sequence_parser.add_argument("--guard", type=float, default=0.5e-3, help="time left out before each state ends")
+    sequence_parser.set_defaults(action=report_sequence)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
