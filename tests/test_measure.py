@@ -201,3 +201,38 @@ def test_post_dr_combines_thd_and_noise(tmp_path, capsys):
 def test_post_dr_without_noise_fails(tmp_path):
     write(tmp_path / "dr_100.txt", *tone_record([0.1] * 12))
     assert post.main(["--folder", str(tmp_path), "dr"]) == 1
+
+
+# FORCED GAIN SEQUENCE
+
+def sequence_record(path, gains, done=True, vdd=1.2):
+    """Four 10-cycle states of a 1 mVpk tone times `gains`, each with its select line high, then DONE."""
+    cycles = [0.0] * 5
+    selects = []
+    for state, gain in enumerate(gains):
+        cycles += [1e-3 * gain] * 10
+        selects += [state] * 10
+    cycles += [0.0] * 5
+    time, value = tone_record(cycles)
+    index = np.minimum((time * TONE_HZ).astype(int), len(cycles) - 1)
+    state_of = np.full(len(cycles), -1)
+    state_of[5:5 + len(selects)] = selects
+    columns = [value]
+    for state in range(4):
+        columns.append(np.where(state_of[index] == state, vdd, 0.0))
+    columns.append(np.where((index >= 5 + len(selects)) & done, vdd, 0.0))
+    np.savetxt(path, np.column_stack([c for column in columns for c in (time, column)]), fmt="%.9e")
+
+
+def test_post_sequence_reads_the_steps(tmp_path, capsys):
+    sequence_record(tmp_path / "sequence.txt", [1.0, 2.0, 4.0, 7.0])
+    assert post.main(["--folder", str(tmp_path), "sequence"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["step_6_db"]) == pytest.approx(6.0206, abs=1e-3)
+    assert float(lines["step_18_db"]) == pytest.approx(16.902, abs=1e-3)
+    assert float(lines["step_error_db"]) == pytest.approx(18.0618 - 16.902, abs=1e-3)
+
+
+def test_post_sequence_without_done_fails(tmp_path):
+    sequence_record(tmp_path / "sequence.txt", [1.0, 2.0, 4.0, 8.0], done=False)
+    assert post.main(["--folder", str(tmp_path), "sequence"]) == 1
