@@ -11,7 +11,7 @@ CAT atest 0 2p
 * The vvp file is compiled into the run folder by the control block before the transient.
 .model tester d_cosim simulation="ivlng" sim_args=["seq_tester.vvp"]
 .model todigital adc_bridge(in_low=0.3 in_high=0.6)
-.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=10u t_fall=10u)
+.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=1u t_fall=1u)
 VRUN run 0 0
 
 * SOLVER GRID
@@ -20,6 +20,8 @@ VRUN run 0 0
 * with a time reversal.
 VGRID grid 0 pulse(0 1 0 1u 1u 11.5u 25u)
 RGRID grid 0 1k
+* Its corners and the Verilog event times differ by rounding alone, so they are merged.
+.option minbreak=1n
 ARUN [run] [run_d] todigital
 ASEQ [run_d] [done_d ten_d g3_d g2_d g1_d g0_d a1_d a0_d] tester
 AOUT [done_d ten_d g3_d g2_d g1_d g0_d a1_d a0_d] [done_s ten_s g3_s g2_s g1_s g0_s a1_s a0_s] toanalog
