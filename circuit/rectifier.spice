@@ -90,6 +90,13 @@ XCI vint VSS cap_cmim w=163u l=163u ; 40 pF, loop crossover near 170 Hz
 XXA ca vgb xt VSS sg13_lv_nmos w=0.5u l=10u ; a twentieth of the input pair
 XXB cb vint xt VSS sg13_lv_nmos w=0.5u l=10u
 XXT xt vgb VSS VSS sg13_lv_nmos w=0.25u l=200u ; 2.7 nA covers about 4 mV at the gates
+* vint would otherwise have no DC conductance but the balance of two equal copies, and the channel's
+* operating point then failed at ss_cold in some mismatch samples. Four gate-biased elements tie it
+* to vgb. Their few pA barely load the loop, whose correction needs vint to move only about 0.1 V.
+XLK1 vint IB_RECT lk1 VSS sg13_lv_nmos w=0.3u l=150u
+XLK2 lk1 IB_RECT lk2 VSS sg13_lv_nmos w=0.3u l=150u
+XLK3 lk2 IB_RECT lk3 VSS sg13_lv_nmos w=0.3u l=150u
+XLK4 lk3 IB_RECT vgb VSS sg13_lv_nmos w=0.3u l=150u
 
 * WIRING
 XCP1 mr VSS cparasitic c=5f
