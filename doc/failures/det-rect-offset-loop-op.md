@@ -1,0 +1,7 @@
+# Rectifier offset loop: no operating point at ss_cold in some samples
+
+With the offset loop in the rectifier, the whole signoff run on a clean export of 8d46a3e printed gain_step_12db from 1.79 to 20.5 dB and gain_step_18db from 7.9 to 26.8 dB at 3 sigma at ss_cold. In samples 9, 15 and 20 every operating point method failed (dynamic gmin, true gmin and source stepping), and ngspice went on from a transient point. Sample 20 then printed 0.14 dB for the 12 dB step.
+
+Cause: the integrating node vint had no DC conductance of its own. Its voltage was set only by the difference of two copies of nearly equal current, so the solver had nothing to hold it by. The same deck of sample 20 with the rectifier from before the loop converged in all four states.
+
+Fix: four gate-biased NMOS elements (0.3/150 um, gate on IB_RECT, as on the rectifier's input gates) tie vint to vgb. The deck of sample 20 with them converged in all four states and printed 6.0, 12.1 and 17.9 dB. The elements pass a few pA, against correction currents of hundreds of pA, so the loop keeps nearly all its DC gain.
