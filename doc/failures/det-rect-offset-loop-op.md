@@ -4,4 +4,4 @@ With the offset loop in the rectifier, the whole signoff run on a clean export o
 
 Cause: the integrating node vint had no DC conductance of its own. Its voltage was set only by the difference of two copies of nearly equal current, so the solver had nothing to hold it by. The same deck of sample 20 with the rectifier from before the loop converged in all four states.
 
-Fix: four gate-biased NMOS elements (0.3/150 um, gate on IB_RECT, as on the rectifier's input gates) tie vint to vgb. The deck of sample 20 with them converged in all four states and printed 6.0, 12.1 and 17.9 dB. The elements pass a few pA, against correction currents of hundreds of pA, so the loop keeps nearly all its DC gain.
+Fix: four gate-biased NMOS elements (0.3/150 um, gate on IB_RECT, as on the rectifier's input gates) tie vint to vgb. The deck of sample 20 with them converged in all four states and printed 6.0, 12.1 and 17.9 dB. The offset stays where it was: `signoff sim signoff/pumla.toml rect_offset --corner tt --samples 30` (schematic) gives 30 offsets from -0.71 to -0.09 mV with a sigma of 0.167 mV, against a sigma of 0.16 mV without the elements.
