@@ -1,4 +1,4 @@
-.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD PRE
+.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD
 
 * BIAS
 XB0 IB_PD IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u ; takes IB_PD
@@ -80,15 +80,6 @@ XR10 r9 vpr r10 VDD sg13_lv_pmos w=0.5u l=10u
 XR11 r10 vpr r11 VDD sg13_lv_pmos w=0.5u l=10u
 XR12 r11 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 XC vc VDD cap_cmim w=155u l=155u ; 36 pF
-
-* PRESET
-* While PRE is high, XPS ties vc to the log node, which then carries only the rectifier's idle current
-* because the rectifier's gates are held at their bias, so vc starts at the no-signal level. A switch
-* to VDD left vc where the attack loop has no DC balance, and the channel operating point failed.
-* With PRE low XPS sees VDD - vc of reverse gate drive and little junction bias, and passes 0.2 pA at ff_hot.
-XPI1 pre_b PRE VDD VDD sg13_lv_pmos w=0.3u l=1u
-XPI2 pre_b PRE VSS VSS sg13_lv_nmos w=0.15u l=20u ; long, its leakage is the inverter's current with PRE low
-XPS vc pre_b IRECT VDD sg13_lv_pmos w=0.15u l=1u
 
 * OUTPUT
 XO1 o1 o1 VDD VDD sg13_lv_pmos w=1u l=2u ; copy of the input stack

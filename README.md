@@ -67,12 +67,12 @@ The tests, which `.ci/run` calls: the measurement tests (pytest), then `signoff 
 
     make check
 
-Block benches for every corner are `make blocks`, and the law and step benches over 30 mismatch samples are `make law-mismatch` and `make step-mismatch`. `make layout` draws the VGA core into `build/layout/vga.gds` (the sign-off target runs it first), and `make crossings` runs the short benches at the crossed corners of `doc/crossings.md`.
+The sequencer's Icarus benches (self-checking bench around the real-number model, reset test) are `make sequencer`, and its stock OpenROAD flow with slack at both corners is `make flow`. Block benches for every corner are `make blocks`, and the law and step benches over 30 mismatch samples are `make law-mismatch` and `make step-mismatch`. `make layout` draws the VGA core into `build/layout/vga.gds` (the sign-off target runs it first), and `make crossings` runs the short benches at the crossed corners of `doc/crossings.md`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest, and a Python with KLayout's module named by `$PYTHON_EXE` for the layout script. `.ci/run` installs the Python packages from `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 (with d_cosim for Icarus), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, OpenROAD, Yosys and the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy, pytest, and a Python with KLayout's module named by `$PYTHON_EXE` for the layout script. `.ci/run` installs the Python packages from `requirements.txt` and Icarus from Debian when it is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Open items
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. The not-yet-built parts are the real-number SystemVerilog model and its agreement bench, the test-mode sequencer with its bench, reset test and flow, the sequence bench in ngspice, the detector preset, and the model and logic faults. Two planted faults are built and caught: the bias start-up injector on the wrong node (reference_startup) and a drain of the Gm1 doublet wired to the other branch in the layout script (LVS).
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. The parts not yet built are the model's agreement bench with parameters from block simulations at each corner, its long-record make targets, the planted fault that moves a figure of the model, and the datasheet. Three planted faults are built and caught: the bias start-up injector on the wrong node (reference_startup), the sequencer's dwell counter one count short (sequencer_bench), and a drain of the Gm1 doublet wired to the other branch in the layout script (LVS).

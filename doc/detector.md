@@ -32,7 +32,7 @@ The hold node vc has a 36 pF cmim to VDD and drives an identical stack XO1/XO2, 
 - Attack. A PMOS-input OTA (1.8 to 2.5 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, and a PMOS diode XD takes the current when the OTA pushes. XG's gate vgg comes from a replica pair fed by one release unit (XF1, 0.16 nA at tt). The XD replica XGF2 is 16 times XD, so at balance XG and XD share about a quarter of that current (about 40 pA at tt) and m never floats, while the XG replica XGF1 runs at four times the current density of XG. When the OTA pushes, XG's current falls to about 0.5 pA at tt and 2.3 pA at ff_hot; when it pulls, XG passes the whole current and lowers vc, which raises iED. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C. A one-way device alone let m run rail to rail and stalled the channel transient (failure note det-pd-attack-node-slew).
 - Output stage lift. XD and XGF2 have their gate on the node lift, four PMOS diodes below VDD, which a 1.1 nA copy of vq loads. At ss_cold four V_SG exceed the supply and lift rests on VSS, as the gates did before. At ff_hot lift rises to about 0.48 V and m with it, because an lv NMOS there needs a V_GS below zero for tens of picoamperes. With the gates on VSS, m stayed within 0.16 V of VSS at ff_hot, XG drew 26 to 35 pA out of vc during the release, and in pull XA4 had no drain voltage, which slowed the attack (failure note det-pd-ff-hot-output-stage).
 - Release. A PMOS current of about 13 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps (1/27, 1/8 and 1/12), each made of one device width (0.5 um fingers and series stacks) so that the ratio does not move with the narrow-width threshold shift. Because I_R goes as UT/R, tau_r goes as n R C, like tau_a. The channel's release bench reads the 63 % point of iED itself for a 10 dB fall, which comes at about 0.56 tau_r, so tau_r is set near 200 ms for a bench figure near 110 ms at tt (failure note det-pd-release-short).
-- Preset. While PRE is high, a PMOS switch XPS ties vc to the log node. The rectifier's gates are held at their bias at the same time, so the log node carries only the rectifier's idle current, and vc starts from the no-signal level, where iED is smallest and the gain goes to its clamp. Once PRE falls the attack brings vc down to the level of the tone at its slew rate (2 nA into 36 pF, about 55 mV/ms at tt). XPS takes the inverted PRE from an inverter inside the cell. With PRE low its gate is at VDD and both its ends at or below vc, so it passes 0.18 pA into vc at ff_hot with vc at 0.9 V, against a release current of 21 pA there. A switch to VDD broke the channel operating point (failure note det-pd-preset). On a 10 us ramp the cmim to VDD carries vc up with the supply anyway, and the preset matters on slow ramps.
+- Preset (withdrawn, failure note det-pd-preset; the present cell has no PRE input). While PRE is high, a PMOS switch XPS tied vc to the log node. The rectifier's gates are held at their bias at the same time, so the log node carries only the rectifier's idle current, and vc starts from the no-signal level, where iED is smallest and the gain goes to its clamp. Once PRE falls the attack brings vc down to the level of the tone at its slew rate (2 nA into 36 pF, about 55 mV/ms at tt). XPS takes the inverted PRE from an inverter inside the cell. With PRE low its gate is at VDD and both its ends at or below vc, so it passes 0.18 pA into vc at ff_hot with vc at 0.9 V, against a release current of 21 pA there. A switch to VDD broke the channel operating point (failure note det-pd-preset). On a 10 us ramp the cmim to VDD carries vc up with the supply anyway, and the preset matters on slow ramps.
 
 Between attacks vc drops by only T/2 / tau_r in log terms per half period, so the ripple of iED is below 1 % peak-to-peak at 1 kHz. At tt the settled iED is about 0.97 of the peak of the rectified current, because the attack only acts near each peak.
 
@@ -98,7 +98,9 @@ Every figure is schematic and comes from `signoff sim /tmp/dev_det/dev_det.toml 
 
 Over 30 mismatch samples at tt (`signoff sim /tmp/dev_det/dev_det.toml rect_offset --corner tt --samples 30`, schematic) the offset has a mean of -1.1 mV and a sigma of 3.45 mV, so |mean| + 3 sigma is 11.5 mV. The half-wave gain mismatch has a sigma of 6.0 %. Two earlier 30-sample runs, made before the precharge switches became NMOS (which changes the random draws but not the devices that set the offset), gave 4.7 mV at tt and 4.6 mV at ff_hot. The spread between runs shows how loosely 30 samples pin sigma down.
 
-The table above is the first cut. The present rectifier, with the class-AB split, the offset loop and the mirror sizes of this section, gave the figures below (`signoff sim signoff/pumla.toml BENCH --corner X`, schematic, at commit 54308a2). The rect_range windows start 2 ms after the tone, before the offset loop has settled, and its error column subtracts the idle current from a sum that goes as sqrt(i^2 + 4 Is^2), so it reads low at 10 mVpk.
+The offset loop described here, with its mirror and follower sizes, was built and then withdrawn, because with it the channel's operating point failed at ss_cold in some mismatch samples (failure note det-rect-offset-loop-op). `circuit/rectifier.spice` is the cell of the table above. The figures below are kept as the record of the withdrawn cell.
+
+The withdrawn rectifier, with the class-AB split, the offset loop and the mirror sizes of this section, gave the figures below (`signoff sim signoff/pumla.toml BENCH --corner X`, schematic, at commit 54308a2). The rect_range windows start 2 ms after the tone, before the offset loop has settled, and its error column subtracts the idle current from a sum that goes as sqrt(i^2 + 4 Is^2), so it reads low at 10 mVpk.
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -176,10 +178,7 @@ The currents on vc in the release state come from an operating point of a probed
 
 ## Open items
 
-- At ss_cold the law sits near its limits with this rectifier: law_error 0.915 dB against 1 and output_change 8.60 dB against 8, and the 50 mVpk point moves by several millivolts with small changes to the split. The fade-in of each level still overloads VOUT, which pumps ga by about 16 mV, beyond the offset loop's range, and winds its integrator up. An anti-windup limit on vint and a symmetric gate stack have not been tried.
-- output_change at ff_hot is met by 0.03 dB. Most of it is now set by the controller's exponent there.
-- The offset loop crosses over near 170 Hz at tt, so tones below a few hundred hertz are read low (first-order estimate, not simulated).
-- The remaining half-wave gain mismatch (sigma 3.9 % at tt) comes from the copies of the offset loop against the output copies.
+- The rectifier offset is 11.5 mV at 3 sigma on the present cell against the plan's 3 mV, and the output change at ff_hot is 12.89 dB against 12. The offset loop that met both was withdrawn (det-rect-offset-loop-op). With it, at ss_cold the law also sat near its limits (law_error 0.915 dB, output_change 8.60 dB) and its 170 Hz crossover would have read low tones low.
 - At ff_hot the mirror diodes still sit at 52 to 59 mV at the idle current, so the floor there is about 40 % above the sum of the follower currents (7 % at tt).
 - The gate tunnelling of the input pair through the pseudo-resistors moves the gate bias by several tens of millivolts at ss_cold. Its mismatch is not in the kit's mismatch model, so it is not in the offset figure.
 - The vc leakage check is not a bench in the repository yet.

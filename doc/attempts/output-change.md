@@ -48,3 +48,5 @@ simulates the extracted VGA core, and every operating point converged through dy
   loop's integrator winds up to 0.83 V and takes about 20 ms to return (channel at ss_cold, 50 mVpk, rectifier
   of attempt 7, development copy of the law deck). The detector meanwhile holds the high reading for its release
   time, so the point is not settled within the 30 ms record.
+
+Attempts 3 to 6 were withdrawn after the whole signoff run: with the offset loop of attempt 3 the channel's operating point failed at ss_cold in some mismatch samples of the gainsteps bench (failure note det-rect-offset-loop-op). The rectifier is back to the start cell, so the row stands at 12.89 dB at ff_hot. The best figure reached, 11.97 dB, came from attempt 6.

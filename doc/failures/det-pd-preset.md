@@ -23,3 +23,7 @@ At ff_hot the release current is more than 100 times the switch current. With an
 The switch current is the difference of the current into a source that holds vc, between a copy of the new cell and a copy of the cell without the preset, each with vc brought out as a port, 5 nA drawn from IRECT and IB_PD from an ideal source at 30, 24.8 and 38.1 nA (operating points swept over vc, development deck). The release row is from the detector notes. The channel `.op` with the new cell converges through dynamic gmin stepping at tt, ss_cold and ff_hot (development deck, VIN grounded through 10 kOhm, extracted VGA core).
 
 Every figure in this note is from the schematic peak detector, in development decks run outside the repository.
+
+## Withdrawn
+
+The PMOS switch from vc to the log node was withdrawn after the gainsteps bench over 30 mismatch samples at ss_cold (`signoff sim signoff/pumla.toml gainsteps --corner ss_cold --samples 30`, extracted core). With it, sample 12 found no operating point in the forced 1x state (dynamic gmin, true gmin and source stepping all failed) and took its gain from the transient fallback, 0.8 dB off. The same sample's deck with the detector without the switch converged in all four states. `circuit/peak_detector.spice` is back to the cell without PRE, and the preset stays open in `signoff/pending`. The power-up figures in channel-powerup.md that name the preset were taken with it.
