@@ -132,7 +132,7 @@ The plan was reviewed before design by passes that saw only the specification an
      - high
      - Class-AB split in the rectifier, a floor current at the attack output, a preset of the hold node.
      - law and step benches at tt run whole records
-     - split and floor fixed (det-rect-class-b-zero-crossing, det-pd-attack-node-slew); the law and step benches run every level whole at every corner (signoff run at 4db1b7d); the preset is not built (det-pd-preset)
+     - split and floor fixed (det-rect-class-b-zero-crossing, det-pd-attack-node-slew); the law and step benches run every level whole at every corner (signoff run at 4db1b7d); a preset switch was built and withdrawn, because with it one ss_cold mismatch sample of the gainsteps bench found no operating point (det-pd-preset)
    * - C2
      - VOUT sat 200 mV below VCM for 8 ms and the servo's hold node did not move.
      - high
@@ -150,7 +150,7 @@ The plan was reviewed before design by passes that saw only the specification an
      - high
      - Every node has a DC path; small-signal benches start from a converged point.
      - logs of the noise, stability, gainsteps and offset benches
-     - fixed: with reltol = 1e-3 and trtol = 0.1 every operating point of the signoff run at 4db1b7d converged, at every corner and sample (channel-operating-point); at forced 1x at ss_cold the AC solution of the stability deck with the extracted core is not usable, so vga_feedback_margin stays pending there
+     - fixed: with reltol = 1e-3 and trtol = 0.1 every operating point of the signoff run at 4db1b7d converged, at every corner and sample (channel-operating-point); the stability deck's AC solution at forced 1x at ss_cold was unusable when swept from 0.01 Hz; the VGA and controller loops now start at 1 Hz and give 88.9 deg there (stability-ac-sweep-start); an offset loop in the rectifier and a detector preset each left some ss_cold mismatch samples without an operating point and were withdrawn (det-rect-offset-loop-op, det-pd-preset)
    * - C5
      - Block benches carried a 10 MOhm and 1 TH aid, so blocks passed alone while the channel had no DC state.
      - medium
@@ -174,7 +174,7 @@ The plan was reviewed before design by passes that saw only the specification an
      - medium
      - Area or offset cancellation.
      - rect_offset over 30 samples; law bench over mismatch
-     - open, not worked on yet
+     - open: an offset loop reached 0.93 mV at 3 sigma (rect_offset, 30 samples at tt) but left the channel without an operating point at ss_cold in some mismatch samples, even with a DC path on its integrating node, and was withdrawn (det-rect-offset-loop-op)
    * - C9
      - CI took 44 min, most of it in failing offset samples.
      - low
