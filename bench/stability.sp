@@ -68,11 +68,12 @@ foreach circuit 1 2 3
     set runs = ( 0 1 )
   end
 
-  * The servo crosses near 1 Hz at ss_cold, the other loops above 500 Hz. Swept from 0.01 Hz, the
-  * VGA loop at forced 1x at ss_cold had no usable AC solution (its gain jumped between 0 and
-  * 280 dB from point to point), so only the servo sweep starts that low.
+  * The servo crosses at 0.76 Hz at ss_cold, the other loops above 500 Hz. Swept from 0.01 Hz, the
+  * VGA loop and later the servo loop at forced 1x at ss_cold had no usable AC solution (the gain
+  * jumped between 0 and 280 dB from point to point), so each sweep starts about a decade below
+  * its lowest crossover.
   if $circuit = 2
-    set fstart = 0.01
+    set fstart = 0.1
   else
     set fstart = 1
   end
