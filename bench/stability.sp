@@ -70,7 +70,7 @@ foreach circuit 1 2 3
 
   * The servo crosses at 0.76 Hz at ss_cold, the other loops above 500 Hz. Swept from 0.01 Hz, the
   * VGA loop and later the servo loop at forced 1x at ss_cold had no usable AC solution (the gain
-  * jumped between 0 and 280 dB from point to point), so each sweep starts about a decade below
+  * jumped between 0 and 280 dB from point to point), so each sweep starts at least a decade below
   * its lowest crossover.
   if $circuit = 2
     set fstart = 0.1
