@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := mux_steps ctl_alpha ctl_stab bias_startup rect_range rect_offset rect_coupling pd_attack pd_track vga_gain vga_gm2 vga_thd vga_stab vga_noise
 SIM := signoff sim signoff/pumla.toml
 
-.PHONY: check test layout signoff law blocks law-mismatch step-mismatch crossings sequencer flow clean
+.PHONY: check test layout signoff law blocks law-mismatch step-mismatch crossings model-records sequencer flow clean
 
 # Test command of the project: measurement tests, then the whole sign-off of every configuration.
 check: test signoff
@@ -48,6 +48,17 @@ law-mismatch step-mismatch:
 # Short benches at the crossings of process, supply, temperature and passives that the three corners leave out; outside CI.
 crossings:
 	python3 tools/crossings.py
+
+# Long records on the real-number model at every corner: the level sweep, +10 dB steps, the release after a
+# loud tone and a one-second tone's spectrum. The model bench runs first and leaves the corner's parameters.
+model-records:
+	@mkdir -p build/model_records
+	@failed=0; for corner in $(CORNERS); do \
+		$(SIM) model --corner $$corner > build/model_records/model.$$corner.log 2>&1 || failed=1; \
+		tail -n 3 build/model_records/model.$$corner.log; \
+		python3 tools/model_records.py --corner $$corner --out build/model_records/$$corner \
+			--params build/signoff/pumla.sim.model/spec/model/$$corner/model_params.txt || failed=1; \
+	done; exit $$failed
 
 # The sequencer's Icarus benches and its stock OpenROAD flow, one at a time.
 sequencer:

@@ -14,6 +14,17 @@ def harmonics(time, value, frequency, start, cycles, count=9):
     return 2.0 * np.abs(spectrum[bins])
 
 
+def spectrum(time, value, frequency, start, cycles, points=64):
+    """Peak amplitude of every line over whole tone cycles: (frequencies, amplitudes), DC excluded.
+
+    The resolution is the tone frequency over `cycles`; `points` samples a cycle set the highest line.
+    """
+    samples = resample(time, value, frequency, start, cycles, points)
+    lines = 2.0 * np.abs(np.fft.rfft(samples)) / len(samples)
+    frequencies = np.arange(len(lines)) * frequency / cycles
+    return frequencies[1:], lines[1:]
+
+
 def amplitude(time, value, frequency, start, cycles):
     """Peak amplitude of the fundamental."""
     return float(harmonics(time, value, frequency, start, cycles, count=1)[0])

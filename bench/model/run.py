@@ -185,8 +185,8 @@ def parameters(ctl, det, vga):
     }
 
 
-def run_model(folder, values):
-    """Compile the model with this corner's parameters and run it on the channel deck's records."""
+def compile_model(folder, values):
+    """The model's testbench compiled with these parameters, as a vvp file in FOLDER."""
     vvp = folder / "model.vvp"
     command = ["iverilog", "-g2012", "-o", str(vvp)]
     command += [f"-Pmodel_tb.{name}={value:.9g}" for name, value in values.items()]
@@ -194,6 +194,12 @@ def run_model(folder, values):
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return vvp
+
+
+def run_model(folder, values):
+    """Compile the model with this corner's parameters and run it on the channel deck's records."""
+    vvp = compile_model(folder, values)
     for mv in LEVELS_MV:
         result = subprocess.run(["vvp", "-n", str(vvp), f"+out=model_{mv}.txt", f"+amp_mv={mv}"],
                                 cwd=folder, capture_output=True, text=True)
@@ -222,6 +228,7 @@ def main():
     print(f"clamp_units = {values['CLAMP_UNITS']:.3f}")
     print(f"tau_t_ms = {values['TAU_T_MS']:.4f}")
     print(f"g_ed_ns = {values['G_ED'] * 1e9:.3f}")
+    print(f"g_ed_100mv_per_iedref = {values['G_ED'] * 0.1 / values['I_EDREF']:.4f}")
     print(f"i_idle_na = {values['I_IDLE'] * 1e9:.4f}")
     print(f"detector_t63_ms = {det['attack_t63_ms']:.4f}")
     print(f"tau_a_ms = {values['TAU_A_MS']:.4f}")
@@ -234,6 +241,8 @@ def main():
     print(f"f_vga_khz = {values['F_VGA_HZ'] * 1e-3:.3f}")
     print(f"f_couple_hz = {values['F_COUPLE_HZ']:.2f}")
     sys.stdout.flush()
+    # The long model records (tools/model_records.py) read this corner's parameters from here.
+    (folder / "model_params.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
 
     run_model(folder, values)
     spice(folder, "channel.sp", [])
