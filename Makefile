@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := mux_steps ctl_alpha ctl_stab bias_startup rect_range rect_offset rect_coupling pd_attack pd_track vga_gain vga_gm2 vga_thd vga_stab vga_noise
 SIM := signoff sim signoff/pumla.toml
 
-.PHONY: check test layout signoff law blocks law-mismatch step-mismatch crossings model-records sequencer flow clean
+.PHONY: check test layout signoff law blocks law-mismatch step-mismatch crossings model-records plots sequencer flow clean
 
 # Test command of the project: measurement tests, then the whole sign-off of every configuration.
 check: test signoff
@@ -56,9 +56,24 @@ model-records:
 	@failed=0; for corner in $(CORNERS); do \
 		$(SIM) model --corner $$corner > build/model_records/model.$$corner.log 2>&1 || failed=1; \
 		tail -n 3 build/model_records/model.$$corner.log; \
+		mkdir -p build/model_records/$$corner; \
+		cp build/signoff/pumla.sim.model/spec/model/$$corner/model_params.txt build/model_records/$$corner/ || failed=1; \
 		python3 tools/model_records.py --corner $$corner --out build/model_records/$$corner \
-			--params build/signoff/pumla.sim.model/spec/model/$$corner/model_params.txt || failed=1; \
+			--params build/model_records/$$corner/model_params.txt || failed=1; \
 	done; exit $$failed
+
+# The datasheet's plots from the law bench at every corner, the step bench at tt and the model records.
+# Each sim empties its bench's run folder, so the records are copied out after every run.
+plots:
+	@mkdir -p build/plots
+	@status=0; \
+	( $(SIM) step --corner tt > build/plots/step.tt.log 2>&1 && \
+	  rm -rf build/plots/step_tt && cp -r build/signoff/pumla.sim.step/spec/step/tt build/plots/step_tt ) & step=$$!; \
+	for corner in $(CORNERS); do \
+		$(SIM) law --corner $$corner > build/plots/law.$$corner.log 2>&1 || status=1; \
+		rm -rf build/plots/law_$$corner && cp -r build/signoff/pumla.sim.law/spec/law/$$corner build/plots/law_$$corner || status=1; \
+	done; wait $$step || status=1; \
+	test $$status = 0 && python3 tools/plots.py
 
 # The sequencer's Icarus benches and its stock OpenROAD flow, one at a time.
 sequencer:

@@ -128,7 +128,7 @@ def main():
     parser.add_argument("--out", required=True, help="folder for the records and summary.md")
     parser.add_argument("--corner", default="", help="corner name for the summary")
     arguments = parser.parse_args()
-    folder = Path(arguments.out)
+    folder = Path(arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     values = read_parameters(arguments.params)
     vvp = compile_model(folder, values)

@@ -187,7 +187,7 @@ def parameters(ctl, det, vga):
 
 def compile_model(folder, values):
     """The model's testbench compiled with these parameters, as a vvp file in FOLDER."""
-    vvp = folder / "model.vvp"
+    vvp = folder.resolve() / "model.vvp"
     command = ["iverilog", "-g2012", "-o", str(vvp)]
     command += [f"-Pmodel_tb.{name}={value:.9g}" for name, value in values.items()]
     command += [str(ROOT / "model/pumla_model.sv"), str(ROOT / "bench/model/model_tb.sv")]
