@@ -48,7 +48,7 @@ The plan was reviewed before design by passes that saw only the specification an
      - high
      - Stacks of at least four elements, precharge switches held by the bias block, coupling corner at most 20 Hz at ff_hot.
      - startup bench (channel_settle_fast_ms, channel_settle_slow_ms); thd at ff_hot
-     - open: four-element stacks and PRE switches are built; the channel power-up stops at PRE release or runs VOUT into the rail (failure note on channel power-up)
+     - open: four-element stacks and PRE switches are built; the channel power-up stops at PRE release or runs VOUT into the rail (failure note on channel power-up); the coupling corner is 76, 26 and 203 Hz at tt, ss_cold and ff_hot against 20 Hz at ff_hot (model bench's vga.sp, make model-records at 0413abb), pending as vga-coupling-corner
    * - 7
      - Off switches and long NMOS leak nA at ff_hot, which moves the forced states and the log diodes.
      - medium
@@ -72,13 +72,13 @@ The plan was reviewed before design by passes that saw only the specification an
      - medium
      - Stop is taken whatever D holds. DONE and stop clear TEST_EN, GSEL and ASEL. RST_N is held by the power-on reset.
      - sequencer bench cases; sequencer_reset row
-     - not built yet (pending ``sequencer``)
+     - met: stop is taken with D = 0, DONE and stop clear TEST_EN, GSEL and ASEL, and RST_N clears every output; sequencer_bench 0 failures and sequencer_reset 0 unknown outputs (seq_sim and seq_reset, signoff sim at 0413abb)
    * - 11
      - The sequence bench at SCK = 10 MHz needs about 2 M edges per corner.
      - medium
      - SCK at most 20 kHz and D at most 4 in ngspice.
      - sequence bench CPU time in its log
-     - not built yet (pending ``sequence-bench``)
+     - met at tt: SCK at 20 kHz and D = 4 step the transistor channel within 0.225 dB of 6, 12 and 18 dB in 10 min of one core (sequence, signoff sim at 0413abb, extracted core); the other corners run in the sign-off
    * - 12
      - A log-domain detector with tau_a = 2.5 ms needs 70 pF, and its release current is close to leakage at 70 C.
      - low
@@ -113,8 +113,8 @@ The plan was reviewed before design by passes that saw only the specification an
      - The first frame after reset is lost when SCK runs only during frames, and a stop frame followed by a halted SCK never acts.
      - medium
      - The frame protocol states the SCK edges owed with CSB high after reset release and after each frame. The bench uses exactly those edges.
-     - sequencer bench (not built)
-     - not built yet (pending ``sequencer``)
+     - sequencer bench
+     - met: the frame protocol owes 2 SCK edges after reset release and 1 after every frame, and the bench gives exactly those, including a stop frame followed only by its owed edge (seq_sim, signoff sim at 0413abb)
    * - S4
      - No row checked the transistor detector's release time, so a 500 ms release would pass every row.
      - medium

@@ -64,12 +64,14 @@ def plot_steps():
     figure, axes = plt.subplots(figsize=(5.2, 3.6))
     for mv, colour in zip((2, 6, 20), ("tab:blue", "tab:orange", "tab:purple")):
         for path, style, name in ((BUILD / f"plots/step_tt/step_{mv}.txt", "-", "transistors"),
-                                  (BUILD / f"model_records/tt/step_{mv}.txt", "--", "model")):
+                                  (BUILD / f"model_records/tt/step_{mv}.txt", ":", "model")):
             time, value = load(path)
             starts, amplitudes = tone.envelope(time, value, TONE_HZ, start=0.025, stop=min(time[-1], 0.065))
             settled = amplitudes[-10:].mean()
             axes.plot(1e3 * (starts - 0.030), 20 * np.log10(amplitudes / settled), style, color=colour,
+                      linewidth=1.0 if name == "model" else 2.0, zorder=3 if name == "model" else 2,
                       label=f"{mv} to {3.162 * mv:.1f} mVpk, {name}")
+    axes.set_xlim(-5, 20)
     axes.set_xlabel("time after the +10 dB step (ms)")
     axes.set_ylabel("envelope over settled (dB)")
     axes.set_title("Envelope after +10 dB steps at tt", fontsize=9)

@@ -51,9 +51,21 @@ Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff
 | output_offset (project, 30 samples, extracted core) | within 40 mV at tt | -12.2 to 5.0 | | | met |
 | vga_thd_100mv (core alone, extracted) | at most -40 dBc | -46.3 | -40.4 | -41.6 | met |
 | dynamic_range (stretch row, extracted core) | | 66.2 dB | not measured | not measured | note |
-| model_agreement, sequencer rows | | not built | | | pending |
 
 The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). At forced 1x at ss_cold the AC solution of the channel with the extracted core is not usable, so no margin is claimed there; the schematic core gives 89.1 deg in the same state. dynamic_range is a stretch row: at ss_cold and ff_hot the THD at the smallest input of its bench is already above -40 dBc. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+
+Rows built since that run were run as single benches (`signoff sim signoff/pumla.toml BENCH --corner CORNER`) on commit 0413abb, with the same cells and the extracted VGA core:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| model_agreement (model against extracted core) | at most 1 dB | 0.27 | 0.22 | 0.37 | met |
+| sequence_in_circuit (RTL in d_cosim, extracted core) | at most 1 dB | 0.225 | not run singly | not run singly | met at tt |
+| sequencer_bench (RTL with the model, Icarus) | 0 failures | 0 | | | met |
+| sequencer_reset (RTL, Icarus) | 0 unknown outputs | 0 | | | met |
+| sequencer_route (stock OpenROAD flow) | 0 violations | 0 | | | met |
+| sequencer_setup_slack, sequencer_hold_slack (5 % derate) | at least 0 ns | 77.15 (slow), 0.133 (fast) | | | met |
+
+The model's parameters at each corner, its long records and the planted fault that moves alpha are in `doc/model.md`, and the datasheet for an integrator is `doc/datasheet.md` with its plots (`make plots`, `tools/plots.py`).
 
 The channel compresses a 1 kHz tone at every corner in its own deck (`make law`): 1, 2, 5, 10, 20, 50 and 100 mVpk give 26.4 to 85.7 mVpk at tt, 23.6 to 67.0 mVpk at ss_cold and 20.1 to 88.7 mVpk at ff_hot. The power-up deck was not rerun after this session's changes. The failure notes in `doc/failures/` give the causes and fixes met on the way, and `doc/attempts/` the recorded attempts on the rows that stay open.
 
@@ -67,12 +79,12 @@ The tests, which `.ci/run` calls: the measurement tests (pytest), then `signoff 
 
     make check
 
-The sequencer's Icarus benches (self-checking bench around the real-number model, reset test) are `make sequencer`, and its stock OpenROAD flow with slack at both corners is `make flow`. Block benches for every corner are `make blocks`, and the law and step benches over 30 mismatch samples are `make law-mismatch` and `make step-mismatch`. `make layout` draws the VGA core into `build/layout/vga.gds` (the sign-off target runs it first), and `make crossings` runs the short benches at the crossed corners of `doc/crossings.md`.
+The model bench at every corner followed by the long records on the model (the 1 to 100 mVpk sweep, +10 dB steps, the release after a loud tone and a one-second tone's spectrum) is `make model-records`, and `make plots` runs the law bench at every corner and the step bench at tt and draws the datasheet's plots from them and from the model records. The sequencer's Icarus benches (self-checking bench around the real-number model, reset test) are `make sequencer`, and its stock OpenROAD flow with slack at both corners is `make flow`. Block benches for every corner are `make blocks`, and the law and step benches over 30 mismatch samples are `make law-mismatch` and `make step-mismatch`. `make layout` draws the VGA core into `build/layout/vga.gds` (the sign-off target runs it first), and `make crossings` runs the short benches at the crossed corners of `doc/crossings.md`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 (with d_cosim for Icarus), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, OpenROAD, Yosys and the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy, pytest, and a Python with KLayout's module named by `$PYTHON_EXE` for the layout script. `.ci/run` installs the Python packages from `requirements.txt` and Icarus from Debian when it is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 (with d_cosim for Icarus), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, OpenROAD, Yosys and the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy, pytest, matplotlib (for the plots), and a Python with KLayout's module named by `$PYTHON_EXE` for the layout script. `.ci/run` installs the Python packages from `requirements.txt` and Icarus from Debian when it is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Open items
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. The parts not yet built are the model's agreement bench with parameters from block simulations at each corner, its long-record make targets, the planted fault that moves a figure of the model, and the datasheet. Three planted faults are built and caught: the bias start-up injector on the wrong node (reference_startup), the sequencer's dwell counter one count short (sequencer_bench), and a drain of the Gm1 doublet wired to the other branch in the layout script (LVS).
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. Four planted faults are built and caught: the bias start-up injector on the wrong node (reference_startup), the controller's third attenuator stage fed from the reference instead of N1 (law_exponent_typ), the sequencer's dwell counter one count short (sequencer_bench), and a drain of the Gm1 doublet wired to the other branch in the layout script (LVS).

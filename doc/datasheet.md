@@ -1,0 +1,196 @@
+# PUMLA datasheet
+
+PUMLA is a single-channel audio AGC with power-law compression, delivered as hard IP on IHP SG13G2 (sg13_lv MOS, cap_cmim and rppd) for hearing-aid and cochlear-implant front ends. A subthreshold translinear controller sets the gain of a wide-linear-range transconductance VGA as
+
+    aV = K (IEDRef / iED)^alpha
+
+where iED is the peak-detected output envelope and alpha is near 3. The output then goes as vin^(1/(1+alpha)), about vin^(1/4), so the 40 dB from 1 to 100 mVpk at the input comes out as about 10 dB. The loop transmission is -alpha/((1 + tau_a s)(1 + tau_t s)) and does not contain the input level or the detector gain. The envelope overshoot after an input step is therefore the same at every level.
+
+The channel contains a beta-multiplier bias with start-up, the VGA with its output offset servo, a full-wave rectifier, an asymmetric attack-and-release peak detector, the controller and a test multiplexer. In test mode the loop is opened and the VGA's gain current comes from a binary-weighted mirror at 1, 2, 4 or 8 units (0, 6, 12 and 18 dB), which lets a production tester measure the gain steps. The analog test bus ATEST carries VOUT, a copy of iED or the controller's vB. A small SystemVerilog sequencer (module pumla_seq) runs the test mode from a three-wire serial port.
+
+Of the channel, only the VGA core is drawn so far. The other blocks are schematics with estimated wire loads, and the sequencer goes through the PDK's stock OpenROAD flow.
+
+## Channel pins
+
+The channel top is the subcircuit pumla_channel, with pins in the order VDD VSS VIN VOUT VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VIN | in | audio input, AC-coupled inside, 1 to 100 mVpk from a 10 kOhm source |
+| VOUT | out | compressed output about VCM, drives 1 pF |
+| VCM | out | output common mode for the next stage, high impedance |
+| ATEST | inout | analog test bus |
+| TEST_EN | in | opens the loop and feeds the VGA from the forced mirror |
+| GSEL[3:0] | in | forced mirror weights 1, 2, 4 and 8 (GSEL0 to GSEL3) |
+| ASEL[1:0] | in | ATEST selection: 00 off, 01 VOUT, 10 iED copy, 11 vB |
+
+TEST_EN, GSEL and ASEL are driven by the sequencer.
+
+## Test-mode sequencer
+
+The sequencer runs on SCK alone, and the IP has no other clock. A start frame sets TEST_EN and ASEL, steps GSEL through 0001, 0010, 0100 and 1000, and holds each state for 64·D SCK periods. After the fourth state it clears TEST_EN, GSEL and ASEL and raises DONE. A stop frame clears the same outputs at once and leaves DONE low.
+
+| pin | direction | function |
+|---|---|---|
+| RST_N | in | asynchronous clear of every output, released on the second rising SCK edge after RST_N rises |
+| SCK | in | frame and sequence clock |
+| CSB | in | frame select, low during the 16 bits of a frame |
+| SDI | in | frame data, MSB first, sampled on rising SCK |
+| DONE | out | high after a whole sequence, until the next 16-bit frame or reset |
+
+| bits | field | meaning |
+|---|---|---|
+| 15:14 | operation | 01 start, 00 stop, 10 and 11 ignored |
+| 13:12 | ASEL | test bus selection during the run |
+| 11:0 | D | dwell of each state in units of 64 SCK periods |
+
+A frame that is not exactly 16 bits long is ignored, and so are a start with D = 0 and a start during a run. A stop is taken whatever D holds. Every 16-bit frame clears DONE, including one that is otherwise ignored.
+
+The sequencer needs only the SCK edges below, and SCK may stop at any other time.
+
+| when | rising SCK edges with CSB high |
+|---|---|
+| after RST_N rises, before the first frame | 2 |
+| after the last bit of every frame | 1, on which the frame is taken |
+| after a start frame is taken | 4 x 64 D more, on the last of which DONE rises |
+
+SDI and CSB change while SCK is low. At SCK = 20 kHz and D = 4 each state lasts 12.8 ms. Timing is closed at SCK = 10 MHz with input and output delays of a fifth of the period. RST_N is not timed, because it only clears asynchronously and its release is synchronised to SCK.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| temperature | 0 to 70 C |
+| input level | 1 to 100 mVpk |
+| source impedance at VIN | 10 kOhm |
+| load at VOUT | 1 pF |
+| load at ATEST in the benches | 2 pF |
+
+Every channel row below uses a 1 kHz tone from 10 kOhm with VOUT loaded by 1 pF, at the three corners of the sign-off limits.
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | 0 C | worst case (high resistance and capacitance) |
+| ff_hot | ff | 1.32 V | 70 C | best case (low resistance and capacitance) |
+
+The sequencer's timing is judged at the standard-cell library corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C).
+
+## Integration
+
+- RST_N must be held low by the SoC's power-on reset until VDD is good. While RST_N is low the sequencer's outputs are clear. The loop is then closed, no forced weight is selected and ATEST is off.
+- VIN is AC-coupled inside the channel.
+- VCM is high impedance and serves as the common-mode reference of the next stage. It must not be loaded with DC current.
+- SCK must keep running through a sequence. The channel itself needs no clock in normal operation.
+- A full-level tone applied at once while the gain sits at its clamp drives VOUT rail to rail and charges the AC-coupled nodes. The detector then holds the gain down for its release time. Test programs should fade their tones in, as the benches do.
+
+## Results
+
+The figures come from four runs. Only a run whose last line is SIGNOFF PASS is signed off.
+
+| run | command | sources | last line |
+|---|---|---|---|
+| channel | the whole `signoff run signoff/pumla.toml` | clean export of commit 4db1b7d | SIGNOFF OPEN |
+| core | the whole `signoff run signoff/vga.toml` | clean export of commit 4db1b7d | SIGNOFF PASS |
+| sequencer | `signoff sim signoff/pumla.toml seq_sim`, `seq_reset`, `seq_flow` and `sequence --corner tt` | commit 0413abb | single benches, not a sign-off |
+| model | `make model-records` (the model bench at each corner, then the long model records) | commit 0413abb | single benches, not a sign-off |
+
+The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). Every operating point of that run converged, and none came from ngspice's transient fallback. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
+
+| row | run | view | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| law_exponent_typ | channel | extracted core | 0.22 to 0.28 at tt | 0.253 | 0.234 | 0.317 | met (judged at tt only) |
+| law_error | channel | extracted core | at most 1 dB | 0.19 | 0.74 | 0.51 | met |
+| output_change | channel | extracted core | 8 to 12 dB | 10.22 | 9.07 | 12.89 | not met at ff_hot |
+| step_ratio_spread | channel | extracted core | at most 1 dB | 0.066 | 0.045 | 0.213 | met |
+| step_dip | channel | extracted core | at most 1 dB | 0.033 | 0.015 | 0.352 | met |
+| attack_time_constant | channel | extracted core | 1 to 5 ms | 3.71 | 4.22 | 2.84 | met |
+| thd_100mv | channel | extracted core | at most -40 dBc | -40.87 | -39.70 | -33.07 | not met at ss_cold and ff_hot |
+| input_noise | channel | extracted core | at most 30 uVrms | 35.5 | 32.5 | 47.4 | not met at any corner |
+| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.59 to 6.27 | 5.62 to 6.39 | 5.25 to 5.82 | met |
+| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.68 to 12.14 | 11.74 to 12.28 | 11.11 to 11.50 | met |
+| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.59 to 18.11 | 17.67 to 18.28 | 16.93 to 17.32 | not met at ff_hot |
+| supply_current | channel | extracted core | at most 12 uA at tt | 5.41 uA | | | met |
+| vga_feedback_margin | channel | extracted core | at least 60 deg | 101.5, 88.7 | 118.5, no usable AC solution | 93.3, 89.0 | open, no figure at forced 1x at ss_cold |
+| controller_feedback_margin | channel | schematic | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
+| servo_margin | channel | extracted core | at least 60 deg | 130.1, 150.3 | 133.0, 157.9 | 126.8, 143.1 | met |
+| reference_startup | channel | schematic | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
+| release_time (project row) | channel | schematic | 50 to 200 ms | 110.4 | 142.9 | 68.5 | met |
+| output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -12.2 to 5.0 mV | | | met |
+| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -40.87 | -39.70 | -33.07 | not met at any corner |
+| dynamic_range | channel | extracted core | at least 70 dB (stretch) | 66.2 dB | not measured | not measured | not met at tt |
+| vga_thd_100mv, core alone | core | extracted | at most -40 dBc | -46.3 | -40.4 | -41.6 | met |
+
+- The 3-sigma ranges are the sample mean plus and minus three standard deviations of 30 mismatch samples.
+- VGA and servo margins are given at the clamp and at forced 1x. Controller margins are given at iED of 0.4, 1 and 3 times IEDRef.
+- At forced 1x at ss_cold the channel's AC solution with the extracted core is not usable, and no VGA margin is claimed there.
+- Stretch rows gate nothing. The dynamic range was not measured at ss_cold and ff_hot because there the THD at the smallest input of its bench is already above -40 dBc.
+- Later commits regroup the servo's low-pass stacks into one subcircuit (with the same devices) and move the stability bench's sweep start, and the whole channel run has not been repeated since.
+
+The rows that are not met stay open with their reasons and recorded attempts (three for thd_100mv and input_noise, six for output_change and gain_step_18db):
+
+- output_change. At ff_hot the rectifier's idle current rises, and the detector reads it as level. The gain at the smallest inputs is then held down.
+- thd_100mv. The distortion is mostly second harmonic. Under the tone at ff_hot, Gm2's feedback stack and the servo's stack rectify the output.
+- input_noise. The noise is set by Gm1's mirrors and gate-bias stacks.
+- gain_step_18db. At ff_hot the VGA's tail mirror copies I_G high in the 1x state, where the replicas of the IG diodes leave saturation. The forced mirror's own steps are not the cause.
+
+The sequencer rows come from the sequencer runs, which are single benches and not a sign-off.
+
+| row | run | view | limit | figure | status |
+|---|---|---|---|---|---|
+| sequencer_bench | sequencer | RTL driving the real-number model, Icarus | 0 failures | 0 | met |
+| sequencer_reset | sequencer | RTL, Icarus | 0 unknown outputs | 0 | met |
+| sequence_in_circuit | sequencer | RTL in d_cosim driving the transistor channel, extracted core, tt | at most 1 dB | 0.225 dB | met at tt |
+| sequencer_route | sequencer | routed layout | 0 violations | 0 | met |
+| sequencer_setup_slack | sequencer | routed layout, 5 % derate | at least 0 ns | 77.15 ns at the slow corner | met |
+| sequencer_hold_slack | sequencer | routed layout, 5 % derate | at least 0 ns | 0.133 ns at the fast corner | met |
+
+## Model agreement
+
+The real-number model (`model/pumla_model.sv`) takes its parameters from block simulations at each corner and runs the law bench's records beside the transistor channel. Its settled levels agree within 1 dB at 2, 10 and 50 mVpk (model bench, `make model-records` at commit 0413abb, transistors with the extracted core).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| model_agreement | at most 1 dB | 0.27 | 0.22 | 0.37 | met |
+
+| model parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| alpha | 3.014 | 3.006 | 2.960 |
+| K | 1.003 | 0.999 | 0.995 |
+| detector attack, 63 % time, ms | 2.36 | 3.21 | 2.12 |
+| release tau_r, ms | 188.8 | 241.2 | 140.2 |
+| controller lag tau_t, ms | 0.147 | 0.238 | 0.097 |
+| VGA gain per unit of I_G at one unit | 0.970 | 0.976 | 0.950 |
+
+The model is meant for system simulation of long records. At 100 mVpk at ss_cold it gives 1.4 dB more output than the transistors, because it has no large-signal compression in the VGA. The engineering note on the model gives every parameter and the long records.
+
+## Plots
+
+![Output against input](law.png)
+
+Output against input at tt, ss_cold and ff_hot with the exponents fitted to the transistor points (law bench, extracted core, `make plots` at commit 0413abb), and the real-number model's 13-level sweep at each corner as lines (`make model-records` at 0413abb). Drawn by `tools/plots.py`.
+
+![Step envelopes](step_envelope.png)
+
+Envelope of +10 dB input steps from 2, 6 and 20 mVpk at tt, relative to the settled level after the step. Solid lines are the transistors (step bench, extracted core, `make plots` at 0413abb) and dotted lines the model. Drawn by `tools/plots.py`.
+
+![THD against input level](thd.png)
+
+THD against input level at tt, ss_cold and ff_hot, over the last 10 cycles of the law bench's records (extracted core, `make plots` at 0413abb). These records are not the thd bench's, so the 100 mVpk points differ a little from the thd_100mv row. Drawn by `tools/plots.py`.
+
+## Layout
+
+The VGA core is placed as four device slices and a capacitor row. The Gm1 and Gm2 input doublets are common-centroid with dummies, and the output mirrors are interleaved. On the drawn layout the core run finds no DRC violation (density and antenna rules were not run) and an LVS match of 125 devices and 13 ports, and gives a cell of 122,000 um2.
+
+![VGA core](vga_layout.png)
+
+The drawn VGA core.
+
+## Known limitations
+
+- The power-up deck has not been run on the present cells. Its last run used a detector preset that has since been withdrawn, and while VOUT's mean came close to VCM at every corner, the output level had not settled at tt and ff_hot by the end of the deck.
+- The peak detector has no preset. Its hold node is not set to its no-signal state at power-up.
+- The rectifier's input offset at 3 sigma is above the 3 mV allowed in the PUMLA architecture (Blocks), and the detector reads such an offset as level. The law and step rows above are nominal, because they have no mismatch run in sign-off.
+- The VGA's low-frequency corner is 76, 26 and 203 Hz at tt, ss_cold and ff_hot (model bench, `make model-records` at 0413abb), so at ff_hot the bottom of the audio band is attenuated. The plan allows 20 Hz at ff_hot.
