@@ -59,6 +59,7 @@ Rows built since that run were run as single benches (`signoff sim signoff/pumla
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | model_agreement (model against extracted core) | at most 1 dB | 0.27 | 0.22 | 0.37 | met |
+| controller_alpha (project, ctl_alpha, schematic controller) | 2.57 to 3.55 | 2.971 | 2.978 | 2.782 | met |
 | sequence_in_circuit (RTL in d_cosim, extracted core) | at most 1 dB | 0.225 | not run singly | not run singly | met at tt |
 | sequencer_bench (RTL with the model, Icarus) | 0 failures | 0 | | | met |
 | sequencer_reset (RTL, Icarus) | 0 unknown outputs | 0 | | | met |
@@ -87,4 +88,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Open items
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. Four planted faults are built and caught: the bias start-up injector on the wrong node (reference_startup), the controller's third attenuator stage fed from the reference instead of N1 (law_exponent_typ), the sequencer's dwell counter one count short (sequencer_bench), and a drain of the Gm1 doublet wired to the other branch in the layout script (LVS).
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which CI prints. Four planted faults are built and caught: the bias start-up injector on the wrong node (reference_startup), the controller's third attenuator stage fed from the reference instead of N1 (controller_alpha), the sequencer's dwell counter one count short (sequencer_bench), and a drain of the Gm1 doublet wired to the other branch in the layout script (LVS).

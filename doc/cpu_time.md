@@ -23,7 +23,7 @@ Benches added since, timed as single runs with other runs sharing the machine (c
 |---|---|---|---|---|
 | model | 231 s | 254 s | 188 s | whole signoff sim in `make model-records`; three block decks (ctl 6 s, det 15 s, vga 43 s at tt), the model in Icarus, then the channel at 2, 10 and 50 mVpk (about 175 s at tt) |
 | sequence | 10 min | | | tt as a single run; the other corners run in the sign-off |
-| law on the ctl_attenuator_short copy | about 7 min | | | the planted fault reruns law_exponent_typ at tt only |
+| ctl_alpha | 3 s | | | the controller_alpha row; the planted attenuator slip reruns it at every corner |
 
 The channel run took 20.6 min of wall time and 161 CPU min, and the VGA core's run 1.9 min. Since every ss_cold operating point now converges, the ss_cold records take about as long as the tt ones, where before they ran from a transient fallback point into signoff's 30-minute limit. reltol = 1e-3 with trtol = 0.1 also made the law bench at tt about three times faster than reltol = 1e-4 with trtol = 1, at the same figures within 0.03 dB (channel-operating-point). `make check` runs the two configurations side by side.
 

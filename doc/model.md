@@ -79,4 +79,4 @@ The model_agreement row (at most 1 dB) is met at every corner. Beyond its three 
 
 ## Planted fault
 
-`tests/faults/ctl_attenuator_short.patch` ties the input of the controller's third G2 stage to IAGCREF instead of N1. On a patched copy at tt, `ctl.sp` prints alpha = 2.027 and K = 0.913, and the law bench gives a law exponent of 0.338 (against 0.22 to 0.28) and an output change of 13.6 dB. The sign-off's fault run catches it on law_exponent_typ.
+`tests/faults/ctl_attenuator_short.patch` ties the input of the controller's third G2 stage to IAGCREF instead of N1. On a patched copy at tt, `ctl.sp` prints alpha = 2.027 and K = 0.913, and the law bench gives a law exponent of 0.338 (against 0.22 to 0.28) and an output change of 13.6 dB. The ctl_alpha bench on the same copy prints alpha = 2.013, and the sign-off's fault run catches it on controller_alpha (alpha 2.57 to 3.55 at every corner, the span that gives the channel a law exponent of 0.22 to 0.28), which takes seconds where the law bench takes minutes.
