@@ -27,48 +27,44 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one a file. The ch
 
 ## Results
 
-Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff/vga.toml` on a clean export of commit 4db1b7d (2026-12-23, 20.6 and 1.9 min wall on 8 cores, run one after the other). The channel rows simulate the extracted VGA core with every other block from its schematic ("extracted core" below). The vga row simulates the extracted core alone. Every operating point of the run converged; none came from ngspice's transient fallback.
+Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff/vga.toml` that `.ci/run` made on a clean clone of commit 24e16e9 (2026-12-23, empty HOME, 8 cores, 31.8 min wall for both side by side). The channel rows simulate the extracted VGA core with every other block from its schematic ("extracted core" below). The vga row simulates the extracted core alone. Every operating point of the run converged; none came from ngspice's transient fallback.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | law_exponent_typ (extracted core) | 0.22 to 0.28 at tt | 0.253 | 0.234 | 0.317 | met |
-| law_error (extracted core) | at most 1 dB | 0.19 | 0.74 | 0.51 | met |
-| output_change (extracted core) | 8 to 12 dB | 10.22 | 9.07 | 12.89 | pending |
-| step_ratio_spread (extracted core) | at most 1 dB | 0.066 | 0.045 | 0.213 | met |
-| step_dip (extracted core) | at most 1 dB | 0.033 | 0.015 | 0.352 | met |
+| law_error (extracted core) | at most 1 dB | 0.19 | 0.73 | 0.51 | met |
+| output_change (extracted core) | 8 to 12 dB | 10.22 | 9.08 | 12.89 | pending |
+| step_ratio_spread (extracted core) | at most 1 dB | 0.066 | 0.043 | 0.213 | met |
+| step_dip (extracted core) | at most 1 dB | 0.033 | 0.014 | 0.352 | met |
 | attack_time_constant (extracted core) | 1 to 5 ms | 3.71 | 4.22 | 2.84 | met |
-| thd_100mv (extracted core) | at most -40 dBc | -40.87 | -39.70 | -33.07 | pending |
+| thd_100mv (extracted core) | at most -40 dBc | -40.86 | -39.70 | -33.07 | pending |
 | input_noise (extracted core) | at most 30 uVrms | 35.5 | 32.5 | 47.4 | pending |
-| gain_step_6db, 30 samples (extracted core) | 5 to 7 dB at 3 sigma | 5.59 to 6.27 | 5.62 to 6.39 | 5.25 to 5.82 | met |
-| gain_step_12db, 30 samples (extracted core) | 11 to 13 dB at 3 sigma | 11.68 to 12.14 | 11.74 to 12.28 | 11.11 to 11.50 | met |
-| gain_step_18db, 30 samples (extracted core) | 17 to 19 dB at 3 sigma | 17.59 to 18.11 | 17.67 to 18.28 | 16.93 to 17.32 | pending |
+| gain_step_6db, 30 samples (extracted core) | 5 to 7 dB at 3 sigma | 5.59 to 6.27 | 5.61 to 6.40 | 5.25 to 5.82 | met |
+| gain_step_12db, 30 samples (extracted core) | 11 to 13 dB at 3 sigma | 11.67 to 12.14 | 11.74 to 12.28 | 11.10 to 11.51 | met |
+| gain_step_18db, 30 samples (extracted core) | 17 to 19 dB at 3 sigma | 17.59 to 18.11 | 17.67 to 18.28 | 16.92 to 17.32 | pending |
 | supply_current (extracted core) | at most 12 uA at tt | 5.41 | | | met |
-| vga_feedback_margin (extracted core) | at least 60 deg | 101.5, 88.7 | 118.5, no usable AC solution | 93.3, 89.0 | pending |
+| vga_feedback_margin (extracted core) | at least 60 deg | 101.5, 88.7 | 118.5, 88.9 | 93.3, 89.0 | met |
 | controller_feedback_margin (schematic) | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
-| servo_margin (extracted core) | at least 60 deg | 130.1, 150.3 | 133.0, 157.9 | 126.8, 143.1 | met |
+| servo_margin (extracted core) | at least 60 deg | 130.1, 150.4 | 133.0, 157.9 | 126.8, 143.1 | met |
 | reference_startup (schematic) | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
-| release_time (project, schematic) | 50 to 200 ms | 110.4 | 142.9 | 68.5 | met |
-| output_offset (project, 30 samples, extracted core) | within 40 mV at tt | -12.2 to 5.0 | | | met |
-| vga_thd_100mv (core alone, extracted) | at most -40 dBc | -46.3 | -40.4 | -41.6 | met |
-| dynamic_range (stretch row, extracted core) | | 66.2 dB | not measured | not measured | note |
-
-The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). At forced 1x at ss_cold the AC solution of the channel with the extracted core is not usable, so no margin is claimed there; the schematic core gives 89.1 deg in the same state. dynamic_range is a stretch row: at ss_cold and ff_hot the THD at the smallest input of its bench is already above -40 dBc. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
-
-Rows built since that run were run as single benches (`signoff sim signoff/pumla.toml BENCH --corner CORNER`) on commit 0413abb, with the same cells and the extracted VGA core:
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
 | model_agreement (model against extracted core) | at most 1 dB | 0.27 | 0.22 | 0.37 | met |
-| controller_alpha (project, ctl_alpha, schematic controller) | 2.57 to 3.55 | 2.971 | 2.978 | 2.782 | met |
-| sequence_in_circuit (RTL in d_cosim, extracted core) | at most 1 dB | 0.225 | not run singly | not run singly | met at tt |
+| sequence_in_circuit (RTL in d_cosim, extracted core) | at most 1 dB | 0.23 | 0.06 | 0.97 | met |
 | sequencer_bench (RTL with the model, Icarus) | 0 failures | 0 | | | met |
 | sequencer_reset (RTL, Icarus) | 0 unknown outputs | 0 | | | met |
 | sequencer_route (stock OpenROAD flow) | 0 violations | 0 | | | met |
 | sequencer_setup_slack, sequencer_hold_slack (5 % derate) | at least 0 ns | 77.15 (slow), 0.133 (fast) | | | met |
+| release_time (project, schematic) | 50 to 200 ms | 110.4 | 142.9 | 68.5 | met |
+| output_offset (project, 30 samples, extracted core) | within 40 mV at tt | -12.1 to 5.0 | | | met |
+| vga_thd_100mv (core alone, extracted) | at most -40 dBc | -46.3 | -40.4 | -41.6 | met |
+| dynamic_range (stretch row, extracted core) | | 66.2 dB | not measured | not measured | note |
+
+The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). dynamic_range is a stretch row: at ss_cold and ff_hot the THD at the smallest input of its bench is already above -40 dBc. sequence_in_circuit passes at ff_hot with 0.03 dB to spare, because its 18 dB step reads 17.09 dB there for the same cause as gain_step_18db. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+
+The controller_alpha row (project, ctl_alpha bench, schematic controller, alpha 2.57 to 3.55) was added after that run. As single runs (`signoff sim signoff/pumla.toml ctl_alpha --corner CORNER` on the same cells) it gives alpha = 2.971, 2.978 and 2.782 at tt, ss_cold and ff_hot.
 
 The model's parameters at each corner, its long records and the planted fault that moves alpha are in `doc/model.md`, and the datasheet for an integrator is `doc/datasheet.md` with its plots (`make plots`, `tools/plots.py`).
 
-The channel compresses a 1 kHz tone at every corner in its own deck (`make law`): 1, 2, 5, 10, 20, 50 and 100 mVpk give 26.4 to 85.7 mVpk at tt, 23.6 to 67.0 mVpk at ss_cold and 20.1 to 88.7 mVpk at ff_hot. The power-up deck was not rerun after this session's changes. The failure notes in `doc/failures/` give the causes and fixes met on the way, and `doc/attempts/` the recorded attempts on the rows that stay open.
+The channel compresses a 1 kHz tone at every corner in its own deck (`make law`): 1, 2, 5, 10, 20, 50 and 100 mVpk give 26.4 to 85.6 mVpk at tt, 23.6 to 67.2 mVpk at ss_cold and 20.1 to 88.7 mVpk at ff_hot (`make plots` at 0413abb). The power-up deck has not been run on the present cells. The failure notes in `doc/failures/` give the causes and fixes met on the way, and `doc/attempts/` the recorded attempts on the rows that stay open.
 
 ## Use
 

@@ -28,3 +28,5 @@ Benches added since, timed as single runs with other runs sharing the machine (c
 The channel run took 20.6 min of wall time and 161 CPU min, and the VGA core's run 1.9 min. Since every ss_cold operating point now converges, the ss_cold records take about as long as the tt ones, where before they ran from a transient fallback point into signoff's 30-minute limit. reltol = 1e-3 with trtol = 0.1 also made the law bench at tt about three times faster than reltol = 1e-4 with trtol = 1, at the same figures within 0.03 dB (channel-operating-point). `make check` runs the two configurations side by side.
 
 The channel power-up deck (`signoff sim signoff/pumla.toml channel_startup --corner tt`, two channels, 90 ms) took about 24 min before this session's changes and was not rerun; no row uses it, so CI does not run it.
+
+The `.ci/run` on a clean clone of 24e16e9 took 31.8 min, over the 30 min allowed. Its spec rows took 1608 s and its fault runs 294 s, almost all of it the law bench rerun on the controller's attenuator slip, because fault runs start only after the spec rows. The three sequence runs (529 to 594 s each) started last, 987 to 1027 s into the run, and set its end. The bench runs summed to 199 CPU min, 24.9 min on 8 cores if packed perfectly. Two changes followed: the attenuator slip is now caught by the controller_alpha row on the 3 s ctl_alpha bench, and the sequence and model benches are listed first, so that they start at once.

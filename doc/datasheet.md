@@ -88,13 +88,12 @@ The sequencer's timing is judged at the standard-cell library corners, slow (1.0
 
 ## Results
 
-The figures come from four runs. Only a run whose last line is SIGNOFF PASS is signed off.
+The figures come from three runs. Only a run whose last line is SIGNOFF PASS is signed off.
 
 | run | command | sources | last line |
 |---|---|---|---|
-| channel | the whole `signoff run signoff/pumla.toml` | clean export of commit 4db1b7d | SIGNOFF OPEN |
-| core | the whole `signoff run signoff/vga.toml` | clean export of commit 4db1b7d | SIGNOFF PASS |
-| sequencer | `signoff sim signoff/pumla.toml seq_sim`, `seq_reset`, `seq_flow` and `sequence --corner tt` | commit 0413abb | single benches, not a sign-off |
+| channel | the whole `signoff run signoff/pumla.toml`, run by `.ci/run` | clean clone of commit 24e16e9 | SIGNOFF OPEN |
+| core | the whole `signoff run signoff/vga.toml`, run by `.ci/run` | clean clone of commit 24e16e9 | SIGNOFF PASS |
 | model | `make model-records` (the model bench at each corner, then the long model records) | commit 0413abb | single benches, not a sign-off |
 
 The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). Every operating point of that run converged, and none came from ngspice's transient fallback. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
@@ -102,32 +101,30 @@ The channel run simulates the extracted VGA core with every other block from its
 | row | run | view | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | law_exponent_typ | channel | extracted core | 0.22 to 0.28 at tt | 0.253 | 0.234 | 0.317 | met (judged at tt only) |
-| law_error | channel | extracted core | at most 1 dB | 0.19 | 0.74 | 0.51 | met |
-| output_change | channel | extracted core | 8 to 12 dB | 10.22 | 9.07 | 12.89 | not met at ff_hot |
-| step_ratio_spread | channel | extracted core | at most 1 dB | 0.066 | 0.045 | 0.213 | met |
-| step_dip | channel | extracted core | at most 1 dB | 0.033 | 0.015 | 0.352 | met |
+| law_error | channel | extracted core | at most 1 dB | 0.19 | 0.73 | 0.51 | met |
+| output_change | channel | extracted core | 8 to 12 dB | 10.22 | 9.08 | 12.89 | not met at ff_hot |
+| step_ratio_spread | channel | extracted core | at most 1 dB | 0.066 | 0.043 | 0.213 | met |
+| step_dip | channel | extracted core | at most 1 dB | 0.033 | 0.014 | 0.352 | met |
 | attack_time_constant | channel | extracted core | 1 to 5 ms | 3.71 | 4.22 | 2.84 | met |
-| thd_100mv | channel | extracted core | at most -40 dBc | -40.87 | -39.70 | -33.07 | not met at ss_cold and ff_hot |
+| thd_100mv | channel | extracted core | at most -40 dBc | -40.86 | -39.70 | -33.07 | not met at ss_cold and ff_hot |
 | input_noise | channel | extracted core | at most 30 uVrms | 35.5 | 32.5 | 47.4 | not met at any corner |
-| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.59 to 6.27 | 5.62 to 6.39 | 5.25 to 5.82 | met |
-| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.68 to 12.14 | 11.74 to 12.28 | 11.11 to 11.50 | met |
-| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.59 to 18.11 | 17.67 to 18.28 | 16.93 to 17.32 | not met at ff_hot |
+| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.59 to 6.27 | 5.61 to 6.40 | 5.25 to 5.82 | met |
+| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.67 to 12.14 | 11.74 to 12.28 | 11.10 to 11.51 | met |
+| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.59 to 18.11 | 17.67 to 18.28 | 16.92 to 17.32 | not met at ff_hot |
 | supply_current | channel | extracted core | at most 12 uA at tt | 5.41 uA | | | met |
-| vga_feedback_margin | channel | extracted core | at least 60 deg | 101.5, 88.7 | 118.5, no usable AC solution | 93.3, 89.0 | open, no figure at forced 1x at ss_cold |
+| vga_feedback_margin | channel | extracted core | at least 60 deg | 101.5, 88.7 | 118.5, 88.9 | 93.3, 89.0 | met |
 | controller_feedback_margin | channel | schematic | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
-| servo_margin | channel | extracted core | at least 60 deg | 130.1, 150.3 | 133.0, 157.9 | 126.8, 143.1 | met |
+| servo_margin | channel | extracted core | at least 60 deg | 130.1, 150.4 | 133.0, 157.9 | 126.8, 143.1 | met |
 | reference_startup | channel | schematic | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
 | release_time (project row) | channel | schematic | 50 to 200 ms | 110.4 | 142.9 | 68.5 | met |
-| output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -12.2 to 5.0 mV | | | met |
-| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -40.87 | -39.70 | -33.07 | not met at any corner |
+| output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -12.1 to 5.0 mV | | | met |
+| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -40.86 | -39.70 | -33.07 | not met at any corner |
 | dynamic_range | channel | extracted core | at least 70 dB (stretch) | 66.2 dB | not measured | not measured | not met at tt |
 | vga_thd_100mv, core alone | core | extracted | at most -40 dBc | -46.3 | -40.4 | -41.6 | met |
 
 - The 3-sigma ranges are the sample mean plus and minus three standard deviations of 30 mismatch samples.
 - VGA and servo margins are given at the clamp and at forced 1x. Controller margins are given at iED of 0.4, 1 and 3 times IEDRef.
-- At forced 1x at ss_cold the channel's AC solution with the extracted core is not usable, and no VGA margin is claimed there.
 - Stretch rows gate nothing. The dynamic range was not measured at ss_cold and ff_hot because there the THD at the smallest input of its bench is already above -40 dBc.
-- Later commits regroup the servo's low-pass stacks into one subcircuit (with the same devices) and move the stability bench's sweep start, and the whole channel run has not been repeated since.
 
 The rows that are not met stay open with their reasons and recorded attempts (three for thd_100mv and input_noise, six for output_change and gain_step_18db):
 
@@ -136,20 +133,20 @@ The rows that are not met stay open with their reasons and recorded attempts (th
 - input_noise. The noise is set by Gm1's mirrors and gate-bias stacks.
 - gain_step_18db. At ff_hot the VGA's tail mirror copies I_G high in the 1x state, where the replicas of the IG diodes leave saturation. The forced mirror's own steps are not the cause.
 
-The sequencer rows come from the sequencer runs, which are single benches and not a sign-off.
+The sequencer rows come from the same channel run.
 
 | row | run | view | limit | figure | status |
 |---|---|---|---|---|---|
-| sequencer_bench | sequencer | RTL driving the real-number model, Icarus | 0 failures | 0 | met |
-| sequencer_reset | sequencer | RTL, Icarus | 0 unknown outputs | 0 | met |
-| sequence_in_circuit | sequencer | RTL in d_cosim driving the transistor channel, extracted core, tt | at most 1 dB | 0.225 dB | met at tt |
-| sequencer_route | sequencer | routed layout | 0 violations | 0 | met |
-| sequencer_setup_slack | sequencer | routed layout, 5 % derate | at least 0 ns | 77.15 ns at the slow corner | met |
-| sequencer_hold_slack | sequencer | routed layout, 5 % derate | at least 0 ns | 0.133 ns at the fast corner | met |
+| sequencer_bench | channel | RTL driving the real-number model, Icarus | 0 failures | 0 | met |
+| sequencer_reset | channel | RTL, Icarus | 0 unknown outputs | 0 | met |
+| sequence_in_circuit | channel | RTL in d_cosim driving the transistor channel, extracted core | at most 1 dB | 0.23, 0.06 and 0.97 dB at tt, ss_cold and ff_hot | met, with 0.03 dB to spare at ff_hot, where the 18 dB step reads 17.09 dB for the cause of gain_step_18db |
+| sequencer_route | channel | routed layout | 0 violations | 0 | met |
+| sequencer_setup_slack | channel | routed layout, 5 % derate | at least 0 ns | 77.15 ns at the slow corner | met |
+| sequencer_hold_slack | channel | routed layout, 5 % derate | at least 0 ns | 0.133 ns at the fast corner | met |
 
 ## Model agreement
 
-The real-number model (`model/pumla_model.sv`) takes its parameters from block simulations at each corner and runs the law bench's records beside the transistor channel. Its settled levels agree within 1 dB at 2, 10 and 50 mVpk (model bench, `make model-records` at commit 0413abb, transistors with the extracted core).
+The real-number model (`model/pumla_model.sv`) takes its parameters from block simulations at each corner and runs the law bench's records beside the transistor channel. Its settled levels agree within 1 dB at 2, 10 and 50 mVpk (model bench in the channel run at 24e16e9, transistors with the extracted core; the parameters below are from `make model-records` at 0413abb, with the same cells and the same figures).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
