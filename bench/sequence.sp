@@ -15,10 +15,14 @@ CAT atest 0 2p
 VRUN run 0 0
 
 * SOLVER GRID
-* Every SCK edge falls on a multiple of 25 us. This unconnected source puts a time point on each,
-* so no analog step straddles a Verilog event: a step rejected back across one stops d_cosim
-* with a time reversal.
-VGRID grid 0 pulse(0 1 0 1u 1u 11.5u 25u)
+* Every SCK edge falls on a multiple of 25 us, and a pin that it moves ramps over the next 1 us.
+* These unconnected sources put time points on each grid line and inside it, so no analog step
+* straddles a Verilog event: a step rejected back across one stops d_cosim with a time reversal.
+* Thinner grids failed that way (sequence-grid). RST_N falls at 1 us, and the SCK grid starts just
+* before RST_N rises at 20 ms, because until then nothing in Icarus moves.
+VRST grid_rst 0 pwl(0 0 1u 1 2u 1)
+RRST grid_rst 0 1k
+VGRID grid 0 pulse(0 1 19.9m 1u 1u 11.5u 25u)
 RGRID grid 0 1k
 * Its corners and the Verilog event times differ by rounding alone, so they are merged.
 .option minbreak=1n

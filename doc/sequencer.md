@@ -45,7 +45,7 @@ Data and CSB change while SCK is low. A sequence at SCK = 20 kHz and D = 4 holds
 | seq_reset | `bench/seq/seq_reset_tb.sv` in Icarus: outputs in reset with every other pin unknown, and after release | unknown_outputs | 0 |
 | seq_flow | `flow/run.sh`: the kit's stock OpenROAD flow at 10 MHz, slow and fast corners, then OpenSTA with a 5 % derate on the routed database | route_violations, setup_slack_ns, hold_slack_ns | 0, 77.15 ns, 0.133 ns |
 
-The sequence bench (`bench/sequence.sp`, bench sequence) puts the sequencer and a small tester (`bench/seq/seq_tester.sv`) in d_cosim and lets them step the transistor channel, with its extracted VGA core, at every corner. The tester holds RST_N low for 20 ms while the channel settles at the clamp, sends one start frame with D = 4 at SCK = 20 kHz and stops SCK on the edge that raises DONE. The pins reach the channel through 1 kOhm and 0.1 pF with 1 us edges. A 5 mVpk tone from 10 kOhm is measured over six cycles near the end of each state, and the bench prints the largest departure of the 6, 12 and 18 dB steps. It fails when DONE does not rise after the last state. Every SCK edge falls on a 25 us grid, and an unconnected pulse source puts a time point on each grid line, because an analog step rejected back across a Verilog event stops d_cosim with a time reversal.
+The sequence bench (`bench/sequence.sp`, bench sequence) puts the sequencer and a small tester (`bench/seq/seq_tester.sv`) in d_cosim and lets them step the transistor channel, with its extracted VGA core, at every corner. The tester holds RST_N low for 20 ms while the channel settles at the clamp, sends one start frame with D = 4 at SCK = 20 kHz and stops SCK on the edge that raises DONE. The pins reach the channel through 1 kOhm and 0.1 pF with 1 us edges. A 5 mVpk tone from 10 kOhm is measured over six cycles near the end of each state, and the bench prints the largest departure of the 6, 12 and 18 dB steps. It fails when DONE does not rise after the last state. Every SCK edge falls on a 25 us grid, and unconnected sources put time points on each grid line and 1 us after it, where the pin drivers' edges end, because an analog step rejected back across a Verilog event stops d_cosim with a time reversal. The grid starts 0.1 ms before RST_N rises, since nothing moves in Icarus while RST_N is low (failure note sequence-grid).
 
 The self-checking bench covers a whole sequence with the steps read at the model's output (5.966, 11.932 and 17.846 dB with the model's typical parameters, whose gain per unit of I_G falls a little with I_G as the VGA's does), a start with D = 0, frames of 15 and 17 bits, a start during a run, a stop frame with D = 0 in mid-run followed only by its owed edge, and RST_N falling in mid-run. It checks the number of SCK edges in every state and that ASEL and GSEL are clear with DONE. The planted fault `tests/faults/seq_dwell_short.patch` starts the dwell counter one count short, and the bench reports 5 failures with it.
 
