@@ -60,7 +60,7 @@ Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff
 
 The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). dynamic_range is a stretch row: at ss_cold and ff_hot the THD at the smallest input of its bench is already above -40 dBc. sequence_in_circuit passes at ff_hot with 0.03 dB to spare, because its 18 dB step reads 17.09 dB there for the same cause as gain_step_18db. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
-The controller_alpha row (project, ctl_alpha bench, schematic controller, alpha 2.57 to 3.55) was added after that run. As single runs (`signoff sim signoff/pumla.toml ctl_alpha --corner CORNER` on the same cells) it gives alpha = 2.971, 2.978 and 2.782 at tt, ss_cold and ff_hot.
+The controller_alpha row (project, ctl_alpha bench, schematic controller, alpha 2.57 to 3.55) was added after that run. It gives alpha = 2.971, 2.978 and 2.782 at tt, ss_cold and ff_hot in the next `.ci/run`, on a clean clone of 778e636 (24.7 min wall), whose other figures are those above.
 
 The model's parameters at each corner, its long records and the planted fault that moves alpha are in `doc/model.md`, and the datasheet for an integrator is `doc/datasheet.md` with its plots (`make plots`, `tools/plots.py`).
 
