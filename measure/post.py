@@ -39,8 +39,7 @@ def levels(folder, prefix):
 
 
 def settled_amplitude(path, cycles):
-    time, value = load(path)
-    return tone.amplitude(time, value, TONE_HZ, time[-1] - cycles / TONE_HZ, cycles)
+    return tone.settled_amplitude(*load(path), TONE_HZ, cycles)
 
 
 def settled_thd(path, cycles):

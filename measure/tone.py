@@ -30,6 +30,11 @@ def amplitude(time, value, frequency, start, cycles):
     return float(harmonics(time, value, frequency, start, cycles, count=1)[0])
 
 
+def settled_amplitude(time, value, frequency, cycles):
+    """Peak amplitude of the fundamental over the last `cycles` cycles of a record."""
+    return amplitude(time, value, frequency, time[-1] - cycles / frequency, cycles)
+
+
 def thd_dbc(time, value, frequency, start, cycles, count=9):
     """Total harmonic distortion, harmonics 2 to `count`, in dB below the fundamental."""
     levels = harmonics(time, value, frequency, start, cycles, count)

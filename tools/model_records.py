@@ -43,18 +43,15 @@ def run(folder, vvp, out, **plusargs):
     return load(folder / out)
 
 
-def settled(time, value, cycles=10):
-    return tone.amplitude(time, value, TONE_HZ, time[-1] - cycles / TONE_HZ, cycles)
-
-
 # LEVEL SWEEP
 # Read at 30 ms as the law bench reads the transistors, and again after 300 ms.
 def sweep(folder, vvp, lines, figures):
     lines += ["## Level sweep", "", "| vin (mVpk) | vout at 30 ms (mVpk) | vout at 300 ms (mVpk) |", "|---|---|---|"]
     short, long = [], []
     for mv in SWEEP_MV:
-        short.append(settled(*run(folder, vvp, f"sweep_{mv:g}.txt", amp_mv=mv, stop_ms=30)))
-        long.append(settled(*run(folder, vvp, f"sweep_long_{mv:g}.txt", amp_mv=mv, stop_ms=300, sample_us=20)))
+        short.append(tone.settled_amplitude(*run(folder, vvp, f"sweep_{mv:g}.txt", amp_mv=mv, stop_ms=30), TONE_HZ, 10))
+        long.append(tone.settled_amplitude(*run(folder, vvp, f"sweep_long_{mv:g}.txt", amp_mv=mv, stop_ms=300,
+                                                sample_us=20), TONE_HZ, 10))
         lines.append(f"| {mv:g} | {1e3 * short[-1]:.2f} | {1e3 * long[-1]:.2f} |")
     inputs = [1e-3 * mv for mv in SWEEP_MV]
     for name, outputs in (("30ms", short), ("300ms", long)):
@@ -114,7 +111,8 @@ def long_tone(folder, vvp, lines, figures):
     figures["long_tone_thd_dbc"] = tone.thd_dbc(time, value, TONE_HZ, start, 500)
     figures["long_tone_spur_dbc"] = 20 * math.log10(others[spur] / fundamental)
     figures["long_tone_spur_hz"] = frequencies[spur]
-    figures["long_tone_drift_db"] = 20 * math.log10(settled(time, value) / tone.amplitude(time, value, TONE_HZ, 0.5, 10))
+    figures["long_tone_drift_db"] = 20 * math.log10(tone.settled_amplitude(time, value, TONE_HZ, 10)
+                                                 / tone.amplitude(time, value, TONE_HZ, 0.5, 10))
     np.savetxt(folder / "long_tone_spectrum.txt", np.column_stack([frequencies, amplitudes]))
     lines += ["## Long tone", "",
               f"Over the last 500 cycles of one second at 10 mVpk the THD (harmonics 2 to 9) is "

@@ -24,10 +24,12 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TONE_HZ = 1000.0
 
 
-def stamp(figure):
+def save(figure, name):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     figure.text(0.99, 0.01, f"tools/plots.py at {commit or 'an uncommitted tree'}", ha="right", va="bottom",
                 fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=110)
 
 
 def sweep(folder, prefix):
@@ -45,8 +47,7 @@ def plot_law():
         axes.loglog(1e3 * inputs, 1e3 * outputs, "o", color=COLOURS[corner],
                     label=f"{corner}: exponent {exponent:.3f}, {change:.1f} dB")
         print(f"law {corner}: exponent {exponent:.4f}, out change {change:.2f} dB")
-        model_files = {level: path for level, path in post.levels(BUILD / f"model_records/{corner}", "sweep").items()}
-        model_in = np.array([1e-3 * level for level in model_files])
+        model_in, model_files = sweep(BUILD / f"model_records/{corner}", "sweep")
         model_out = np.array([post.settled_amplitude(path, 10) for path in model_files.values()])
         axes.loglog(1e3 * model_in, 1e3 * model_out, "-", color=COLOURS[corner], linewidth=1)
     axes.set_xlabel("input (mVpk, 1 kHz)")
@@ -54,9 +55,7 @@ def plot_law():
     axes.set_title("Settled output: transistors (points), model (lines)", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(DOC / "law.png", dpi=110)
+    save(figure, "law.png")
 
 
 # STEP ENVELOPES AT TT
@@ -77,9 +76,7 @@ def plot_steps():
     axes.set_title("Envelope after +10 dB steps at tt", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(DOC / "step_envelope.png", dpi=110)
+    save(figure, "step_envelope.png")
 
 
 # THD AGAINST LEVEL
@@ -96,9 +93,7 @@ def plot_thd():
     axes.set_title("THD of the settled channel, transistors", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(DOC / "thd.png", dpi=110)
+    save(figure, "thd.png")
 
 
 def main():

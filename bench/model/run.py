@@ -24,8 +24,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.waveform import MeasureError, load
-from measure import tone
+from measure.post import settled_amplitude
+from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS_MV = (2, 10, 50)
@@ -207,11 +207,6 @@ def run_model(folder, values):
             raise BenchError(f"vvp at {mv} mVpk failed: {result.stdout.strip()} {result.stderr.strip()}")
 
 
-def settled(path, cycles=10):
-    time, value = load(path)
-    return tone.amplitude(time, value, TONE_HZ, time[-1] - cycles / TONE_HZ, cycles)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -248,8 +243,8 @@ def main():
     spice(folder, "channel.sp", [])
     errors = []
     for mv in LEVELS_MV:
-        transistors = settled(folder / f"chan_{mv}.txt")
-        model = settled(folder / f"model_{mv}.txt")
+        transistors = settled_amplitude(folder / f"chan_{mv}.txt", 10)
+        model = settled_amplitude(folder / f"model_{mv}.txt", 10)
         error = 20 * math.log10(model / transistors)
         errors.append(abs(error))
         print(f"channel_{mv}mv_mvpk = {1e3 * transistors:.4f}")
