@@ -3,21 +3,24 @@
 * GAIN CURRENT INPUT
 * The lv NMOS gains about 6 % per 100 mV of V_DS in weak inversion, so the tails are cascoded from
 * the top of a two-diode stack and run at the V_DS of the diodes from 1x to the clamp.
-XMGK1 IG IG IGM VSS sg13_lv_nmos w=4u l=4u ; cascode replica
-XMGK2 IG IG IGM VSS sg13_lv_nmos w=4u l=4u
+* A diode-connected replica is saturated only above about 4 UT of V_GS. The replica and the tail
+* cascodes are therefore narrow and long, so at 1x at ff_hot the replica runs at 110 mV and the tails'
+* drains follow IGM to 4 mV (a 4/4 replica ran at 49 mV and the tails copied I_G 6.3 % high).
+XMGK1 IG IG IGM VSS sg13_lv_nmos w=2u l=16u ; cascode replica, a quarter of a diode's W/L
+XMGK2 IG IG IGM VSS sg13_lv_nmos w=2u l=16u
 XMG1 IGM IGM VSS VSS sg13_lv_nmos w=4u l=8u ; half of I_G each
 XMG2 IGM IGM VSS VSS sg13_lv_nmos w=4u l=8u
 XMTA TA IGM VSS VSS sg13_lv_nmos w=4u l=8u ; tail of doublet half A
-XTCA S1A IG TA VSS sg13_lv_nmos w=4u l=4u
+XTCA S1A IG TA VSS sg13_lv_nmos w=2u l=16u ; same as the replica
 XMTB TB IGM VSS VSS sg13_lv_nmos w=4u l=8u ; tail of doublet half B
-XTCB S1B IG TB VSS sg13_lv_nmos w=4u l=4u
+XTCB S1B IG TB VSS sg13_lv_nmos w=2u l=16u
 XMTS SRVN IGM VSS VSS sg13_lv_nmos w=0.8u l=8u ; I_G/10 for the servo
 
 * GATE BIAS
 * IB_VGA runs through the pseudo-resistor replica first, so the port sits one replica VGS above the
 * gate bias VGB and every element passes 30 nA times its W/L over the replica's.
 XNPR IB_VGA IB_VGA VGB VSS sg13_lv_nmos w=20u l=2u ; W/L 10, 6 pA an element, which halves their noise at the gates
-XMB1 VGB VGB NB VSS sg13_lv_nmos w=0.3u l=16u ; VGB is one pair VGS above the tail
+XMB1 VGB VGB NB VSS sg13_lv_nmos w=0.3u l=40u ; VGB sits 50 to 75 mV above a 16 um diode's, for the tail cascodes at 8x and near the clamp
 XMB0 NB NB VSS VSS sg13_lv_nmos w=4u l=4u
 XMBS SRVN NB VSS VSS sg13_lv_nmos w=5u l=4u ; constant servo part, 37 nA, sets the crossover at one unit
 
@@ -37,7 +40,7 @@ XMBP PC2 NB VSS VSS sg13_lv_nmos w=4u l=4u
 XMPD PC2 PC2 VDD VDD sg13_lv_pmos w=1u l=4u
 XMPC VC2 PC2 VDD VDD sg13_lv_pmos w=1u l=4u
 XNC2 VC2 VC2 NC1 VSS sg13_lv_nmos w=28u l=2u ; sparse, so the drains sit near the gates and the degenerated mirrors keep their headroom at ss_cold
-XNC1 NC1 NC1 NC0 VSS sg13_lv_nmos w=0.3u l=16u ; copy of the VGB stack
+XNC1 NC1 NC1 NC0 VSS sg13_lv_nmos w=0.3u l=40u ; copy of the VGB stack
 XNC0 NC0 NC0 VSS VSS sg13_lv_nmos w=4u l=4u
 
 * SERVO BIAS OUTPUT

@@ -109,8 +109,8 @@ gm_cascodes = [
     n(4, 1, "B1", "VC3", "J1"), n(4, 1, "B2", "VC3", "J2"),
 ]
 tails = [
-    n(4, 8, "TA", "IGM", "VSS"), n(4, 4, "S1A", "IG", "TA"),
-    n(4, 4, "S1B", "IG", "TB"), n(4, 8, "TB", "IGM", "VSS"),
+    n(4, 8, "TA", "IGM", "VSS"), n(2, 16, "S1A", "IG", "TA"),
+    n(2, 16, "S1B", "IG", "TB"), n(4, 8, "TB", "IGM", "VSS"),
     n(4, 8, "IREF2", "IREF2", "VSS"), n(4, 8, "S2A", "IREF2", "VSS"),
     n(4, 8, "S2B", "IREF2", "VSS"), n(4, 8, "IREF2", "IREF2", "VSS"),
 ]
@@ -167,7 +167,7 @@ r1n_lower, r1n_upper = r1_rows(r1n)
 slices = [
     (r1p_lower + [
         n(0.3, 1, "G1P", "PRE", "VGB"), n(0.3, 1, "G1N", "PRE", "VGB"),
-        n(0.3, 16, "VGB", "VGB", "NB"), n(0.3, 16, "NC1", "NC1", "NC0"), n(0.3, 30, "VC3", "VC3", "VCM"),
+        n(0.3, 40, "VGB", "VGB", "NB"), n(0.3, 40, "NC1", "NC1", "NC0"), n(0.3, 30, "VC3", "VC3", "VCM"),
     ], r1p_upper + [
         n(0.3, 1, "G2P", "PRE", "VCM"), n(0.3, 1, "G2N", "PRE", "VFB"),
         n(0.5, 8, "VCP", "IGM", "VSS"), n(0.4, 4, "GCS", "NB", "VSS"), n(0.4, 4, "GPD", "NB", "VSS"),
@@ -178,7 +178,7 @@ slices = [
         n(0.5, 50, "VCN", "VCN", "VSS"), n(4, 4, "PC2", "NB", "VSS"), n(7, 2, "VC2", "VC2", "NC1", fingers=4),
         n(4, 4, "NC0", "NC0", "VSS"), n(1, 2, "GCD", "GCD", "VCM"),
     ], r1n_upper + [
-        n(4, 4, "IG", "IG", "IGM"), n(4, 4, "IG", "IG", "IGM"),
+        n(2, 16, "IG", "IG", "IGM"), n(2, 16, "IG", "IG", "IGM"),
         n(4, 8, "IGM", "IGM", "VSS"), n(4, 8, "IGM", "IGM", "VSS"),
         n(0.8, 8, "SRVN", "IGM", "VSS"), n(10, 2, "IB_VGA", "IB_VGA", "VGB", fingers=2),
         n(0.5, 24, "E1", "VDD", "VSS"), n(0.5, 24, "E2", "VDD", "VSS"),

@@ -94,3 +94,45 @@ so that the tail cascodes keep about 0.1 V of V_DS at the clamp. The IG node's c
 then has to be settled between the VGA and the controller's output. Removing the tail error alone
 would put the nominal ff_hot step near 17.6 dB, and with the present sigma of 0.066 dB the row would
 hold at 3 sigma.
+
+## Second cut of the VGA
+
+The 1x copy error comes from the replica, not from the diodes' own V_GS. A diode-connected replica is
+saturated only above about 4 U_T of V_DS, and at 1x at ff_hot XMGK1 and XMGK2 ran at 49 mV. The tail
+cascodes, with 0.26 V across them, then needed less V_GS than the replica, and the tails' drains sat
+10 mV above the diodes'. The second cut makes the replica and the tail cascodes a quarter of a
+diode's W/L (2/16 um), so the replica runs at 110 mV there and the tails' drains follow IGM to
+3.6 mV. VGB and its copy NC1 are lifted by a longer XMB1 and XNC1 (0.3/40 um), which adds 55, 41 and
+75 mV at tt, ss_cold and ff_hot, so Gm1's tail cascodes keep 0.1 V at 8x and more of it near the clamp.
+
+Development deck: the channel netlist of the gainsteps bench at each corner with the schematic cells
+and 0 V probes in series with XMTA and XMG1, an operating point and a 1 kHz AC point in the forced 1x
+and 8x states and in normal mode with no input (the clamp). Noise is the noise bench on the
+schematic core (`signoff sim signoff/pumla.toml noise --corner CORNER` with the vga cell's layout key
+removed). Figures are nominal. The 1x copy is the tails' current over I_G.
+
+| attempt | change | 18 dB step tt / ss_cold / ff_hot | 1x copy at ff_hot | clamp gain tt / ss_cold / ff_hot | IG at the clamp, ss_cold | input noise tt / ss_cold / ff_hot | kept |
+|---|---|---|---|---|---|---|---|
+| start | first cut | 17.77 / 17.99 / 17.11 | 1.063 | 33.35 / 33.41 / 30.91 | 0.647 V | 33.4 / 29.8 / 45.2 | |
+| 7 | replica and tail cascodes 1/8 um | 17.78 / 17.99 / 17.47 | 1.019 | 33.22 / 33.37 / 30.52 | 0.787 V | | no |
+| 8 | 7 with VGB lifted (XMB1 and XNC1 0.3/50 um) | 17.78 / 17.99 / 17.41 | 1.028 | 33.36 / 33.05 / 31.15 | 0.787 V | | no |
+| 9 | replica and tail cascodes 2/16 um, VGB lifted (0.3/30 um) | 17.78 / 18.00 / 17.45 | 1.023 | 33.31 / 33.29 / 30.94 | 0.764 V | | no |
+| 10 | IG diodes and tails four times denser (1/8 um) as proposed above, replica 4/4 um, VGB lifted (0.3/40 um) | 17.74 / 17.99 / 17.49 | 1.014 | 33.38 / 33.92 / 30.83 | 0.779 V | 34.6 / 31.4 / 45.2 | no |
+| 11 | 10 with VGB lifted further (0.3/60 um) | 17.74 / 17.98 / 17.48 | 1.015 | 33.44 / 33.70 / 30.96 | 0.779 V | 34.4 / 31.7 / 44.7 | no |
+| 12 | IG diodes and tails two times wider (8/4 um), replica 1/8 um | | 1.065 | 32.69 / 32.14 / 30.59 | 0.718 V | | no |
+| 13 | replica and tail cascodes 2/16 um, VGB lifted (0.3/60 um) | 17.78 / 18.00 / 17.41 | 1.028 | 33.39 / 32.92 / 31.20 | 0.764 V | 33.1 / 30.4 / 43.2 | no |
+| 14 | replica and tail cascodes 2/16 um, VGB lifted (0.3/40 um) | 17.78 / 18.00 / 17.43 | 1.025 | 33.34 / 33.18 / 31.07 | 0.764 V | 33.3 / 30.1 / 43.7 | yes |
+
+What the records show:
+- Denser IG diodes and tails (10, 11), the change proposed in the first cut, give the same step as a
+  saturated replica but add 1.1 to 1.9 uVrms of input noise at tt and ss_cold. The tails' flicker
+  noise splits 4:1 between the doublet's halves, so it reaches the output, and a quarter of the gate
+  area gives it four times the power.
+- Wider diodes (12) put the 1x state at 21 mV of V_DS, where 2 mV between the tails' and the diodes'
+  drains is already 6 % of current.
+- The tails still run below their diodes' V_DS near the clamp (0.97 of I_G at ff_hot, 0.976 at
+  ss_cold). Lifting VGB further squeezes Gm1's input cascodes at ss_cold, where VDD is 1.08 V and the
+  PMOS mirrors take 0.58 V, and costs clamp gain there (13).
+- The IG node reaches 0.76 V at the clamp at ss_cold, above the 0.65 V that the first cut's notes named.
+  In normal mode the controller's output device then keeps 0.27 V of V_SD, and the clamp current
+  moved by 0.7 % (1526 to 1515 nA). The forced states reach 0.53 V at 8x.
