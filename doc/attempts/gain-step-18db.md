@@ -136,3 +136,13 @@ What the records show:
 - The IG node reaches 0.76 V at the clamp at ss_cold, above the 0.65 V that the first cut's notes named.
   In normal mode the controller's output device then keeps 0.27 V of V_SD, and the clamp current
   moved by 0.7 % (1526 to 1515 nA). The forced states reach 0.53 V at 8x.
+
+With attempt 14 on the extracted core, `signoff sim signoff/pumla.toml gainsteps --corner CORNER --samples 30 -j 3`
+gives 17.15 to 17.77 dB at ff_hot and 17.48 to 18.24 dB at tt at 3 sigma, both met. The spread is
+wider than the first cut's in the CI run (sigma 0.10 against 0.067 dB at ff_hot, 0.13 against 0.087 dB
+at tt). The change is not in the design. Twelve schematic samples at tt with the same seeds (development
+deck above with the kit's mismatch libraries) give the same 18 dB step in the first and the second cut
+within 0.01 dB for every seed, and a spread of 17.52 to 18.05 dB in both. The extracted netlist lists
+its devices in a new order, so every seed draws new values, and 30 samples estimate sigma only to
+about 13 %. The tails' copy varies by less than 0.12 dB between 1x and 8x in those samples, so most
+of the spread lies in Gm1's output current per unit of tail current.
