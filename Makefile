@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := mux_steps ctl_alpha ctl_stab bias_startup rect_range rect_offset rect_coupling pd_attack pd_track vga_gain vga_gm2 vga_thd vga_stab vga_noise
 SIM := signoff sim signoff/pumla.toml
 
-.PHONY: check test layout signoff law blocks law-mismatch step-mismatch crossings model-records plots sequencer flow clean
+.PHONY: check test layout signoff law noise-split blocks law-mismatch step-mismatch crossings model-records plots sequencer flow clean
 
 # Test command of the project: measurement tests, then the whole sign-off of every configuration.
 check: test signoff
@@ -30,6 +30,11 @@ signoff: layout
 law:
 	$(SIM) law --corner tt
 	python3 -m measure.post --folder build/signoff/pumla.sim.law/spec/law/tt law --expect 7 --table
+
+# Output noise at the clamp by network at every corner, from the noise_split bench's device summary.
+noise-split:
+	$(SIM) noise_split --corner tt,ss_cold,ff_hot -j 2 --out build/noise_split
+	python3 tools/noise_table.py build/noise_split/spec/noise_split/tt build/noise_split/spec/noise_split/ss_cold build/noise_split/spec/noise_split/ff_hot
 
 # Block benches at every corner; whole logs kept in build/blocks, first lines printed.
 # Every run is made even when one fails, and the target then fails.
