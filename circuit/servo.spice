@@ -27,10 +27,10 @@ XCR VCF VSS cap_cmim w=115.5u l=115.5u ; 20 pF
 XSR VCF PRE VCM VSS sg13_lv_nmos w=0.3u l=1u
 
 * G4 TAIL FROM ISRV
-XSD1 ISRV ISRV VSS VSS sg13_lv_nmos w=4u l=4u
-XSD2 ISRV ISRV VSS VSS sg13_lv_nmos w=4u l=4u
-XT4A S4A ISRV VSS VSS sg13_lv_nmos w=4u l=4u
-XT4B S4B ISRV VSS VSS sg13_lv_nmos w=4u l=4u
+XSD1 ISRV ISRV VSS VSS sg13_lv_nmos w=8u l=8u
+XSD2 ISRV ISRV VSS VSS sg13_lv_nmos w=8u l=8u
+XT4A S4A ISRV VSS VSS sg13_lv_nmos w=8u l=8u ; large for flicker
+XT4B S4B ISRV VSS VSS sg13_lv_nmos w=8u l=8u
 
 * G4 DOUBLET
 XM5A C1 VCF S4A VSS sg13_lv_nmos w=16u l=2u ng=4
@@ -39,15 +39,22 @@ XM5B C1 VCF S4B VSS sg13_lv_nmos w=4u l=2u
 XM6B C2 VS S4B VSS sg13_lv_nmos w=16u l=2u ng=4
 
 * G4 OUTPUT MIRRORS
-XL1D C1 C1 VDD VDD sg13_lv_pmos w=4u l=4u
-XL1O O1 C1 VDD VDD sg13_lv_pmos w=4u l=4u
+* G4's tail grows with I_G, and at the clamp its mirrors fed VOUT a sixth of the output noise
+* power. Larger devices cut their flicker, and triode PMOS degenerate the PMOS mirrors. The drop is
+* held near 50 mV because the cascodes share VCPS and the mirrors keep only about 0.15 V of V_DS.
+XL1D C1 C1 L1 VDD sg13_lv_pmos w=8u l=8u
+XL1O O1 C1 L2 VDD sg13_lv_pmos w=8u l=8u
 XL1K VOUT VCPS O1 VDD sg13_lv_pmos w=4u l=1u
-XL2D C2 C2 VDD VDD sg13_lv_pmos w=4u l=4u
-XL2O O2 C2 VDD VDD sg13_lv_pmos w=4u l=4u
+XL2D C2 C2 L3 VDD sg13_lv_pmos w=8u l=8u
+XL2O O2 C2 L4 VDD sg13_lv_pmos w=8u l=8u
 XL2K E1 VCPS O2 VDD sg13_lv_pmos w=4u l=1u
+XRL1 L1 VSS VDD VDD sg13_lv_pmos w=1u l=30u ; about 370 kOhm
+XRL2 L2 VSS VDD VDD sg13_lv_pmos w=1u l=30u
+XRL3 L3 VSS VDD VDD sg13_lv_pmos w=1u l=30u
+XRL4 L4 VSS VDD VDD sg13_lv_pmos w=1u l=30u
 XE1C E1 VCNS E2 VSS sg13_lv_nmos w=4u l=1u
-XE1D E2 E1 VSS VSS sg13_lv_nmos w=2u l=8u
-XE1O E3 E1 VSS VSS sg13_lv_nmos w=2u l=8u
+XE1D E2 E1 VSS VSS sg13_lv_nmos w=4u l=16u
+XE1O E3 E1 VSS VSS sg13_lv_nmos w=4u l=16u
 XE1K VOUT VCNS E3 VSS sg13_lv_nmos w=4u l=1u
 
 * WIRE LOADS

@@ -48,10 +48,13 @@ XMSD SRVN SRVN VDD VDD sg13_lv_pmos w=2u l=4u
 XMSO ISRV SRVN VDD VDD sg13_lv_pmos w=2u l=4u
 
 * GM1 INPUT ATTENUATORS
-XC1P VIN G1P cap_cmim w=44.7u l=44.7u ; 3 pF coupling
-XC2P G1P VSS cap_cmim w=49u l=49u ; A1 near 0.43 with the gate load, 0 dB at one unit
-XC1N VSS G1N cap_cmim w=44.7u l=44.7u
-XC2N G1N VSS cap_cmim w=49u l=49u
+* The gate-bias stacks are RC lines in the audio band, so their noise current does not fall with
+* their length. The gate noise then falls only with the capacitance at G1P and G1N, and three times
+* the capacitance at the same A1 cut the stacks' and the input gates' shot noise by about nine.
+XC1P VIN G1P cap_cmim w=77.4u l=77.4u ; 9 pF coupling
+XC2P G1P VSS cap_cmim w=88u l=88u ; A1 near 0.43 with the gate load, 0 dB at one unit
+XC1N VSS G1N cap_cmim w=77.4u l=77.4u
+XC2N G1N VSS cap_cmim w=88u l=88u
 
 * GM1 GATE BIAS
 * The elements take their gate from the replica, so each passes a few pA at zero bias and the
@@ -79,26 +82,26 @@ XK2 A2 VC2 K2 VSS sg13_lv_nmos w=16u l=1u
 
 * GM1 OUTPUT MIRRORS
 XP1C A1 VCP Q1 VDD sg13_lv_pmos w=16u l=2u
-XP1D Q1 A1 D1 VDD sg13_lv_pmos w=8u l=4u ; moderate inversion at the clamp for lower noise
-XP1O R1 A1 D2 VDD sg13_lv_pmos w=8u l=4u
+XP1D Q1 A1 D1 VDD sg13_lv_pmos w=16u l=4u ; twice the area for flicker, at 4 um to keep V_SG low for the input cascodes
+XP1O R1 A1 D2 VDD sg13_lv_pmos w=16u l=4u
 XP1K VOUT VCP R1 VDD sg13_lv_pmos w=16u l=2u
 XP2C A2 VCP Q2 VDD sg13_lv_pmos w=16u l=2u
-XP2D Q2 A2 D3 VDD sg13_lv_pmos w=8u l=4u
-XP2O R2 A2 D4 VDD sg13_lv_pmos w=8u l=4u
+XP2D Q2 A2 D3 VDD sg13_lv_pmos w=16u l=4u
+XP2O R2 A2 D4 VDD sg13_lv_pmos w=16u l=4u
 XP2K F1 VCP R2 VDD sg13_lv_pmos w=16u l=2u
 XN1C F1 VCN F2 VSS sg13_lv_nmos w=16u l=2u
-XN1D F2 F1 E1 VSS sg13_lv_nmos w=4u l=8u
-XN1O F3 F1 E2 VSS sg13_lv_nmos w=4u l=8u
+XN1D F2 F1 E1 VSS sg13_lv_nmos w=8u l=16u
+XN1O F3 F1 E2 VSS sg13_lv_nmos w=8u l=16u
 XN1K VOUT VCN F3 VSS sg13_lv_nmos w=16u l=2u
 
 * MIRROR DEGENERATION
 * Gm1's mirrors carry the full tail current, so at the clamp they were most of the input noise.
 * Triode devices in their sources cut it. A triode MOS moved 11 % over the corners against 19 % for
 * rppd, and it draws as one more device in the row.
-XRD1 D1 VSS VDD VDD sg13_lv_pmos w=1u l=8u ; about 100 kOhm, 0.1 V at the clamp
-XRD2 D2 VSS VDD VDD sg13_lv_pmos w=1u l=8u
-XRD3 D3 VSS VDD VDD sg13_lv_pmos w=1u l=8u
-XRD4 D4 VSS VDD VDD sg13_lv_pmos w=1u l=8u
+XRD1 D1 VSS VDD VDD sg13_lv_pmos w=4u l=32u ; about 100 kOhm, 0.1 V at the clamp, large because 1u by 8u was mostly flicker
+XRD2 D2 VSS VDD VDD sg13_lv_pmos w=4u l=32u
+XRD3 D3 VSS VDD VDD sg13_lv_pmos w=4u l=32u
+XRD4 D4 VSS VDD VDD sg13_lv_pmos w=4u l=32u
 XRE1 E1 VDD VSS VSS sg13_lv_nmos w=0.5u l=24u ; about 150 kOhm
 XRE2 E2 VDD VSS VSS sg13_lv_nmos w=0.5u l=24u
 
