@@ -22,7 +22,9 @@ as well (see Open items). In the channel power-up transient the servo brings VOU
   small, which lets the attenuator pass more signal for the same distortion, so Gm1's input-referred
   noise is lower than with a plain pair.
 - NMOS inputs were chosen because the kit's lv PMOS flicker coefficient is about three times NMOS.
-- Gm1 attenuation A1 is about 0.43 (3 pF coupling, 3.6 pF to VSS, gate load). Gm2 uses 1 pF over
+- Gm1 attenuation A1 is about 0.43 (9 pF coupling, 11.6 pF to VSS, gate load). The capacitors are
+  three times what A1 alone needs, because the gate-bias stacks' noise current falls on this
+  capacitance (failure note "Gm1 gate-bias stack noise did not follow its length"). Gm2 uses 1 pF over
   3.9 pF, about half of A1, so VL2 is about twice VL1. With I_G = 30 nA and IREF2 = 60 nA the gain
   is then 0 dB. The other input of Gm1 has an identical attenuator to VSS; the other input of Gm2
   goes to VCM.
@@ -32,7 +34,9 @@ as well (see Open items). In the channel power-up transient the servo brings VOU
   grows steeply with V_DG (2.7 pA at 0.5 V, tt) and would otherwise exceed what the pseudo-resistors
   carry.
 - Gm1's output mirrors have triode devices in their sources, about 100 kOhm in the PMOS mirrors and
-  150 kOhm in the NMOS mirror, for lower noise at the clamp (vga-gm1-mirror-noise).
+  150 kOhm in the NMOS mirror, for lower noise at the clamp (vga-gm1-mirror-noise). The mirror
+  devices and the PMOS triodes are large for their flicker (failure note "Degeneration and mirrors
+  mostly flicker").
 - Output mirrors are low-voltage cascode mirrors on both sides. Their cascode gates VCP and VCN come
   from a copy of I_G/16 plus 15 nA, so the mirror devices keep roughly 0.15 V of V_DS from 1x to
   the clamp.
@@ -68,7 +72,9 @@ notes vga-servo-operating-point and vga-pseudo-resistor-pumping).
 - G4 is a doublet like Gm1, with VS against VCF, and cascoded outputs into VOUT. VCF is VCM through
   the same stack and 20 pF as VS, because VCM carries the bias block's noise (servo-vcm-noise). Its tails are
   mirrored from ISRV, so its transconductance follows I_G, and the correction scales with the gain
-  at once when the attack moves it.
+  at once when the attack moves it. Its PMOS mirrors have triode devices of about 370 kOhm in their
+  sources, and its mirror devices are large, because at the clamp they fed VOUT a sixth of the
+  output noise power.
 - Against Gm2's DC conductance the loop gain is near 10 at the clamp and close to 1 at one unit,
   where Gm1's offset current is small. The stability bench at tt gives crossovers of 36 Hz at the
   clamp and 3.7 Hz at 1x, with margins of 129.5 and 148.9 degrees (schematic, whole run at b8a5515).
@@ -80,7 +86,7 @@ notes vga-servo-operating-point and vga-pseudo-resistor-pumping).
 
 | port | block | direction and level |
 |---|---|---|
-| VIN | vga | audio input, AC coupled through 3 pF, driven from 10 kOhm |
+| VIN | vga | audio input, AC coupled through 9 pF, driven from 10 kOhm |
 | VOUT | vga, servo | output at VCM, drives 1 pF |
 | VFB | vga | Gm2 feedback input, joined to VOUT at the top level |
 | VSNS | servo | G3 sense input, joined to VOUT at the top level |
