@@ -51,10 +51,15 @@ XMSO ISRV SRVN VDD VDD sg13_lv_pmos w=2u l=4u
 * The gate-bias stacks are RC lines in the audio band, so their noise current does not fall with
 * their length. The gate noise then falls only with the capacitance at G1P and G1N, and three times
 * the capacitance at the same A1 cut the stacks' and the input gates' shot noise by about nine.
-XC1P VIN G1P cap_cmim w=77.4u l=77.4u ; 9 pF coupling
-XC2P G1P VSS cap_cmim w=88u l=88u ; A1 near 0.43 with the gate load, 0 dB at one unit
-XC1N VSS G1N cap_cmim w=77.4u l=77.4u
-XC2N G1N VSS cap_cmim w=88u l=88u
+* Each capacitor is two units, because the kit allows at most 5625 um2 in one MIM device.
+XC1P1 VIN G1P cap_cmim w=54.73u l=54.73u ; 9 pF coupling in two units
+XC1P2 VIN G1P cap_cmim w=54.73u l=54.73u
+XC2P1 G1P VSS cap_cmim w=62.23u l=62.23u ; A1 near 0.43 with the gate load, 0 dB at one unit
+XC2P2 G1P VSS cap_cmim w=62.23u l=62.23u
+XC1N1 VSS G1N cap_cmim w=54.73u l=54.73u
+XC1N2 VSS G1N cap_cmim w=54.73u l=54.73u
+XC2N1 G1N VSS cap_cmim w=62.23u l=62.23u
+XC2N2 G1N VSS cap_cmim w=62.23u l=62.23u
 
 * GM1 GATE BIAS
 * The elements take their gate from the replica, so each passes a few pA at zero bias and the

@@ -88,15 +88,15 @@ def interleave(first, second):
 
 # OUTPUT MIRRORS, INTERDIGITATED
 nmos_mirrors = (
-    interleave(n(2, 8, "F2", "F1", "E1"), n(2, 8, "F3", "F1", "E2"))
+    interleave(n(4, 16, "F2", "F1", "E1"), n(4, 16, "F3", "F1", "E2"))
     + interleave(n(4, 2, "F1", "VCN", "F2", fingers=2), n(4, 2, "VOUT", "VCN", "F3", fingers=2))
     + interleave(n(1, 8, "H2", "H1", "VSS"), n(1, 8, "H3", "H1", "VSS"))
     + interleave(n(2, 1, "H1", "VCN", "H2"), n(2, 1, "VOUT", "VCN", "H3"))
 )
 pmos_mirrors = (
-    interleave(p(4, 4, "Q1", "A1", "D1"), p(4, 4, "R1", "A1", "D2"))
+    interleave(p(8, 4, "Q1", "A1", "D1"), p(8, 4, "R1", "A1", "D2"))
     + interleave(p(4, 2, "A1", "VCP", "Q1", fingers=2), p(4, 2, "VOUT", "VCP", "R1", fingers=2))
-    + interleave(p(4, 4, "Q2", "A2", "D3"), p(4, 4, "R2", "A2", "D4"))
+    + interleave(p(8, 4, "Q2", "A2", "D3"), p(8, 4, "R2", "A2", "D4"))
     + interleave(p(4, 2, "A2", "VCP", "Q2", fingers=2), p(4, 2, "F1", "VCP", "R2", fingers=2))
     + interleave(p(2, 8, "Q3", "B1", "VDD"), p(2, 8, "R3", "B1", "VDD"))
     + interleave(p(2, 1, "B1", "VCP", "Q3"), p(2, 1, "VOUT", "VCP", "R3"))
@@ -120,8 +120,8 @@ pmos_bias = [
     p(2, 4, "SRVN", "SRVN", "VDD"), p(2, 4, "ISRV", "SRVN", "VDD"),
     p(1, 8, "GCS", "GCS", "VDD"), p(1, 8, "GCD", "GCS", "VDD"),
     p(1, 2, "GPD", "GPD", "VCM"), p(1, 8, "VC3", "GCS", "VDD"),
-    p(1, 8, "D1", "VSS", "VDD"), p(1, 8, "D2", "VSS", "VDD"),
-    p(1, 8, "D3", "VSS", "VDD"), p(1, 8, "D4", "VSS", "VDD"),
+    p(4, 32, "D1", "VSS", "VDD"), p(4, 32, "D2", "VSS", "VDD"),
+    p(4, 32, "D3", "VSS", "VDD"), p(4, 32, "D4", "VSS", "VDD"),
 ]
 
 # PSEUDO-RESISTOR STACKS
@@ -188,10 +188,12 @@ slices = [
 ]
 
 # ATTENUATOR CAPACITORS
-# Top plate first, as in the schematic. The row is mirrored so that the P and N attenuators match.
+# Top plate first, as in the schematic. The row is mirrored so that the P and N attenuators match,
+# and the two units of each Gm1 capacitor alternate with the other capacitor's.
 capacitors = [
-    (44.7, "VIN", "G1P"), (49, "G1P", "VSS"), (51, "G2P", "VSS"), (25.8, "VCM", "G2P"),
-    (25.8, "VFB", "G2N"), (51, "G2N", "VSS"), (49, "G1N", "VSS"), (44.7, "VSS", "G1N"),
+    (54.73, "VIN", "G1P"), (62.23, "G1P", "VSS"), (54.73, "VIN", "G1P"), (62.23, "G1P", "VSS"),
+    (51, "G2P", "VSS"), (25.8, "VCM", "G2P"), (25.8, "VFB", "G2N"), (51, "G2N", "VSS"),
+    (62.23, "G1N", "VSS"), (54.73, "VSS", "G1N"), (62.23, "G1N", "VSS"), (54.73, "VSS", "G1N"),
 ]
 
 # GEOMETRY
