@@ -36,10 +36,9 @@ XMNB VCN VCN VSS VSS sg13_lv_nmos w=0.5u l=50u
 * INPUT CASCODE BIAS
 * Gate-drain tunnelling of the input devices grows fast with V_DG (2.7 pA at 0.5 V, tt), which is
 * more than the pseudo-resistors carry, so the pair drains are held only about 0.15 V above the
-* gates. At ff_hot the input devices' V_GS is small, and with the drains 0.13 V above the gates
-* their V_DS fell to 1.7 UT on the positive peaks at 100 mVpk, which gave Gm1 alone -41 dBc of
-* second harmonic. XNC2 at 14 um gives 2.3 UT there and -45 dBc. At 7 um it gave 3.2 UT and
-* -47 dBc, but the higher V_DG raised the input noise at ss_cold from 29.8 to 30.3 uVrms.
+* gates. At 0.13 V the input devices' V_DS fell to 1.7 UT on the positive peaks at ff_hot and
+* 100 mVpk, and Gm1 alone gave -41 dBc of second harmonic. A denser XNC2 cuts that further but
+* raises the input noise at ss_cold through the gate current.
 XMBP PC2 NB VSS VSS sg13_lv_nmos w=4u l=4u
 XMPD PC2 PC2 VDD VDD sg13_lv_pmos w=1u l=4u
 XMPC VC2 PC2 VDD VDD sg13_lv_pmos w=1u l=4u

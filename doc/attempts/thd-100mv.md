@@ -19,3 +19,7 @@ What the records show:
 - Less attenuation ahead of Gm1 would lower the noise but raise the distortion, and more would do the reverse, so the two rows pull against each other at the input.
 
 Three attempts are recorded. The row stays pending with its best figures, -39.70 dBc at ss_cold and -33.07 dBc at ff_hot (signoff run at 4db1b7d). Complementary elements in the Gm1 stacks were not tried, because they need a PMOS gate bias about one V_SG below VGB and VGB lies only 0.3 V above VSS at ff_hot. The measurements above also show that Gm1's gate offset is not what sets the figure at ff_hot.
+
+## Decomposition and fourth attempt
+
+The decomposition of the channel step by step, its probes and the change are in the note "THD at 100 mVpk: decomposition and fix". The fourth attempt returns Gm2's feedback-side gate stack to the servo's low-pass node and lifts Gm1's input-pair drains. On the schematic core of e3d9d25 the thd bench gives -42.50 dBc at ff_hot (-32.19 without the change), and 160 ms records give -43.49 dBc at tt and -38.94 dBc at ss_cold once the loop has settled. The row therefore still misses -40 dBc at ss_cold, where Gm1's gate pumping sets the second harmonic.
