@@ -4,7 +4,7 @@ The channel's distortion at 100 mVpk in is almost all second harmonic at ff_hot 
 
 ## Decomposition
 
-Each step adds one difference of the channel to the VGA core alone. The decks are `bench/thd_steps/<step>.sp`, registered as benches `thd_<step>` in `signoff/pumla.toml`, and every line below comes from `signoff sim signoff/pumla.toml thd_<step> --corner <corner>` on the circuit before the change (commit 7aa73d5 of this branch, which holds the project at 6bf7384 plus the step benches), with the extracted VGA core.
+Each step adds one difference of the channel to the VGA core alone. The decks are `bench/thd_steps/<step>.sp`, registered as benches `thd_<step>` in `signoff/pumla.toml`, and every line below comes from `signoff sim signoff/pumla.toml thd_<step> --corner <corner>` on the project at 6bf7384 with the step decks added in their first form (the VGA and servo without the VLP port) and with the VGA core extracted from build/layout/vga.gds. The decks now carry the new ports, so the same commands on the changed project give the steps of the changed circuit.
 
 | step | what it adds | bench |
 |---|---|---|
@@ -37,7 +37,7 @@ At ff_hot the servo step adds 4.6 dB and the bias block 2.4 dB, while the rectif
 
 - G2N carries 0.146 mV of second harmonic where A2 (0.188) times VOUT's 1.94 mV gives 0.365 mV. The difference, 0.27 mV at G2N, is the stack's own rectified current on G2N's capacitance. Divided by A2 it is 1.4 mV at VOUT, most of the 1.94 mV measured. The stack carries VOUT - G2N, which is 0.8 of the output swing, and G2N's mean sits 34 mV above VOUT's.
 - The servo's VS carries 0.085 mV at 2 kHz. Taking G4's input off VS (diagnostic, both G4 gates on VCF) moved the servo step from -34.2 to -39.1 dBc, but with G4 blind the output's DC fell by 11 mV.
-- Gm1 alone (`vga_thd` block bench, output held, I_G 30 nA) gives -38.8 dBc of second harmonic at ff_hot on the extracted core (-40.7 dBc on the schematic). We read the core's -41.2 dBc as Gm1's and the G2N stack's second harmonics partly cancelling, because once the stack is fixed the servo step reads about Gm1's own figure (-40.8 dBc, schematic, development deck). The cause is the input devices' V_DS (failure note vga-gm1-pair-vds-ff-hot).
+- Gm1 alone (`vga_thd` block bench, output held, I_G 30 nA) gives -38.8 dBc of second harmonic at ff_hot on the extracted core (-40.7 dBc on the schematic). We read the core's -41.2 dBc as Gm1's and the G2N stack's second harmonics partly cancelling, because once the stack is fixed the servo step reads about Gm1's own figure (-40.8 dBc on 6bf7384, schematic, development deck). The cause is the input devices' V_DS (failure note vga-gm1-pair-vds-ff-hot).
 - The rest is small: G1P's own second harmonic is -50 dBc of its fundamental, and I_G's 1 kHz ripple (0.5 %) adds about -52 dBc.
 
 At ss_cold the core alone already misses the limit at 86 mVpk, with -39.7 dBc of second and -43.9 dBc of third harmonic, and the later steps change it by less than 1 dB. After the change below, G2N is clean there (within 0.01 mV of A2 times VOUT), and the settled channel's second harmonic comes from Gm1's gate offset: G1P's mean sits 9.8 mV above G1N's from 150 to 160 ms, pumped up by the all-NMOS stack (14.8 mV on the circuit of 6bf7384 with the change, failure note vga-gm1-gate-pumping-ss-cold). The third harmonic at ss_cold is Gm1's own: its 43.8 mVpk gate swing is about 1.5 nUT at 0 C, where the 4:1 doublet's third harmonic rises to about -47 dBc alone.
@@ -60,11 +60,13 @@ All figures below are on the schematic VGA core, on the project at e3d9d25 with 
 | thd_dbc (40 ms bench) | ff_hot | -32.19 (87.8 mVpk) | -42.50 (88.1 mVpk) | `signoff sim signoff/pumla.toml thd --corner ff_hot` |
 | thd_dbc (40 ms bench) | tt | -41.43 (78.0 mVpk) | -46.16 (65.8 mVpk) | `... thd --corner tt` |
 | thd_dbc (40 ms bench) | ss_cold | -43.31 (25.2 mVpk) | -40.23 (20.3 mVpk) | `... thd --corner ss_cold` |
-| THD settled, 150 to 160 ms | tt | TT0 | -43.49 (HD2 -45.60, HD3 -48.46, 86.7 mVpk) | copy of the thd deck, 160 ms |
-| THD settled, 150 to 160 ms | ss_cold | SS0 | -38.94 (HD2 -40.71, HD3 -44.10, 77.9 mVpk) | copy of the thd deck, 160 ms |
+| THD settled, 150 to 160 ms | tt | -40.88 (HD2 -42.05, HD3 -48.47, 86.8 mVpk) | -43.49 (HD2 -45.60, HD3 -48.46, 86.7 mVpk) | copy of the thd deck, 160 ms |
+| THD settled, 150 to 160 ms | ss_cold | -41.12 (HD2 -43.39, HD3 -45.74, 77.2 mVpk) | -38.94 (HD2 -40.71, HD3 -44.10, 77.9 mVpk) | copy of the thd deck, 160 ms |
 | vn_in_uvrms | tt | 23.75 | 23.64 | `... noise --corner tt` |
 | vn_in_uvrms | ss_cold | 23.52 | 23.69 | `... noise --corner ss_cold` |
 | vn_in_uvrms | ff_hot | 27.30 | 27.02 | `... noise --corner ff_hot` |
+
+The change makes the settled figure at ss_cold worse by 2.2 dB. Two more 160 ms records at ss_cold split it: the VLP return alone gives -38.87 dBc (second harmonic -40.63) and the new XNC2 alone -41.14 dBc. With the VLP return, G2N is clean (its second harmonic within 0.01 mV of A2 times VOUT's) and G1P's mean sits 9.8 mV above G1N's, so the G2N stack's rectified current had been cancelling part of the second harmonic from Gm1's gate offset. The change removes one error and exposes the other, which is left open below.
 
 The 40 ms bench figures at tt and ss_cold are taken while the gain is still recovering from the attack (the output amplitudes in brackets), so only the settled lines and ff_hot compare with the row. The change slows that recovery at tt and ss_cold, because Gm2 now holds VOUT's DC through the servo's 3 Hz pole.
 
@@ -82,7 +84,7 @@ The stability figures come from `signoff sim signoff/pumla.toml stability --corn
 
 ## Open
 
-- ss_cold misses even the -40 dBc limit once the loop has settled. The cause is the pumping of Gm1's all-NMOS gate stack (failure note vga-gm1-gate-pumping-ss-cold). A stack that pumps alike both ways, or a smaller swing at G1P, is needed there.
-- At ff_hot the next contributors are I_G's 1 kHz ripple, from the rectifier's gate pumping (ga sits 1.45 mV above gb under the tone, a tenth of ga's 14.7 mVpk, so the half-waves differ), and the servo's VS ripple into G4.
+- ss_cold misses even the -40 dBc limit once the loop has settled, by 1.1 dB after the change and met by 1.1 dB before it. The cause is the pumping of Gm1's all-NMOS gate stack (failure note vga-gm1-gate-pumping-ss-cold). A stack that pumps alike both ways, or a smaller swing at G1P, is needed there.
+- At ff_hot the next contributors are I_G's 1 kHz ripple, from the rectifier's gate pumping (ga sits 1.45 mV above gb under the tone, a tenth of ga's 14.7 mVpk, so the half-waves differ, probe of the channel at ff_hot on 6bf7384 with the change), and the servo's VS ripple into G4.
 - The thd bench reads tt and ss_cold before the loop has settled (failure note thd-bench-unsettled).
 - The extracted core, `bench/vga_thd.sp` and the VGA core's own row wait for the redraw with the VLP pin and the new XNC2.

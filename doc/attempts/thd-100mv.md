@@ -22,4 +22,4 @@ Three attempts are recorded. The row stays pending with its best figures, -39.70
 
 ## Decomposition and fourth attempt
 
-The decomposition of the channel step by step, its probes and the change are in the note "THD at 100 mVpk: decomposition and fix". The fourth attempt returns Gm2's feedback-side gate stack to the servo's low-pass node and lifts Gm1's input-pair drains. On the schematic core of e3d9d25 the thd bench gives -42.50 dBc at ff_hot (-32.19 without the change), and 160 ms records give -43.49 dBc at tt and -38.94 dBc at ss_cold once the loop has settled. The row therefore still misses -40 dBc at ss_cold, where Gm1's gate pumping sets the second harmonic.
+The decomposition of the channel step by step, its probes and the change are in the note "THD at 100 mVpk: decomposition and fix". The fourth attempt returns Gm2's feedback-side gate stack to the servo's low-pass node and lifts Gm1's input-pair drains. On the schematic core of e3d9d25 the thd bench gives -42.50 dBc at ff_hot (-32.19 without the change), and 160 ms records give -43.49 dBc at tt (-40.88 without) and -38.94 dBc at ss_cold (-41.12 without) once the loop has settled. The row therefore misses -40 dBc at ss_cold, where Gm1's gate pumping sets the second harmonic once the G2N stack no longer cancels part of it.
