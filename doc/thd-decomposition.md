@@ -53,7 +53,7 @@ The channel now simulates the schematic VGA core, because the drawing predates t
 
 ## Figures after the change
 
-All figures below are on the schematic VGA core, on the project at e3d9d25 with the change applied. The column "before" is the same bench on e3d9d25 without the change, also schematic.
+All figures below are on the schematic VGA core, on the project at e3d9d25 with the change applied. On c74e61d, which splits Gm1's attenuator capacitors into two units of the same total area, the thd bench at ff_hot gives the same -42.50 dBc and the noise bench at ss_cold 23.70 uVrms. The column "before" is the same bench on e3d9d25 without the change, also schematic.
 
 | figure | corner | before | after | command |
 |---|---|---|---|---|
