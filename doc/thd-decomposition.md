@@ -1,6 +1,6 @@
 # THD at 100 mVpk: decomposition and fix
 
-The channel's distortion at 100 mVpk in is almost all second harmonic at ff_hot and a mix of second and third harmonic at ss_cold. Three networks set it: the gate-bias stack on G2N, which used to carry 0.8 of the output swing, the input pair of Gm1, whose V_DS fell below 2 UT on the positive peaks at ff_hot, and the all-NMOS stack on G1P, which pumps Gm1's gate off centre at ss_cold. The first two are changed here. The third is left open, because it belongs to the Gm1 gate-bias stacks of the noise work.
+The channel's distortion at 100 mVpk in is almost all second harmonic at ff_hot and a mix of second and third harmonic at ss_cold. Three networks set it: the gate-bias stack on G2N, which used to carry 0.8 of the output swing, the input pair of Gm1, whose V_DS fell below 2 UT on the positive peaks at ff_hot, and the all-NMOS stack on G1P, which pumps Gm1's gate off centre at ss_cold. The first two are changed here, which takes ff_hot from -32.2 to -42.5 dBc and the settled tt figure from -40.9 to -43.5 dBc. The third is left open, because it belongs to the Gm1 gate-bias stacks of the noise work, and with the G2N stack no longer cancelling part of it the settled ss_cold figure falls from -41.1 to -38.9 dBc. No corner reaches the -46 dBc aim once settled.
 
 ## Decomposition
 
