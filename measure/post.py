@@ -84,7 +84,14 @@ def report_step(arguments):
 
 def report_thd(arguments):
     path = run_folder(arguments) / arguments.file
-    print(f"vout_mvpk = {1e3 * settled_amplitude(path, arguments.cycles):.4f}")
+    time, value = load(path)
+    last = tone.settled_amplitude(time, value, TONE_HZ, arguments.cycles)
+    before = tone.amplitude(time, value, TONE_HZ, time[-1] - 2 * arguments.cycles / TONE_HZ, arguments.cycles)
+    drift = 20 * math.log10(last / before)
+    if abs(drift) > arguments.settle_db:
+        raise MeasureError(f"output moved {drift:.3f} dB between the last two windows of {arguments.cycles} cycles")
+    print(f"vout_mvpk = {1e3 * last:.4f}")
+    print(f"drift_db = {drift:.4f}")
     print(f"thd_dbc = {settled_thd(path, arguments.cycles):.3f}")
 
 
@@ -95,17 +102,31 @@ def report_settle(arguments):
     print(f"{arguments.name} = {1e3 * (settle - arguments.start):.3f}")
 
 
+def segment_figures(time, value, end, cycles, settle_db):
+    """Amplitude and THD of the `cycles` cycles before `end`, after checking that the output has settled."""
+    start = end - cycles / TONE_HZ
+    half = cycles // 2
+    first = tone.amplitude(time, value, TONE_HZ, start, half)
+    second = tone.amplitude(time, value, TONE_HZ, start + half / TONE_HZ, half)
+    drift = 20 * math.log10(second / first)
+    if abs(drift) > settle_db:
+        raise MeasureError(f"output moved {drift:.3f} dB within the window ending at {end:g} s")
+    return tone.amplitude(time, value, TONE_HZ, start, cycles), tone.thd_dbc(time, value, TONE_HZ, start, cycles)
+
+
 def report_dr(arguments):
     folder = run_folder(arguments)
     noise = load_scalar(folder / "dr_noise.txt")
     if noise <= 0:
         raise MeasureError("the integrated noise in dr_noise.txt is not positive")
-    files = levels(folder, "dr")
-    inputs = [1e-3 * level for level in files]
-    thds = []
-    for level, path in files.items():
-        thds.append(settled_thd(path, arguments.cycles))
-        print(f"thd_{level:g}mv_dbc = {thds[-1]:.3f}")
+    time, value = load(folder / arguments.file)
+    inputs, thds = [], []
+    for segment in arguments.segments.split(","):
+        level, end = (float(part) for part in segment.split(":"))
+        _, thd = segment_figures(time, value, end, arguments.cycles, arguments.settle_db)
+        inputs.append(1e-3 * level)
+        thds.append(thd)
+        print(f"thd_{level:g}mv_dbc = {thd:.3f}")
     largest = tone.largest_within(inputs, thds, arguments.limit_dbc)
     print(f"vn_in_uvrms = {1e6 * noise:.4f}")
     print(f"dr_db = {20 * math.log10(largest / math.sqrt(2) / noise):.3f}")
@@ -155,6 +176,7 @@ def main(argv=None):
     thd_parser = commands.add_parser("thd", help="THD of the last cycles of one record")
     thd_parser.add_argument("--file", default="thd.txt")
     thd_parser.add_argument("--cycles", type=int, default=10)
+    thd_parser.add_argument("--settle-db", type=float, default=0.1, help="largest change of the fundamental between the last two windows")
     thd_parser.set_defaults(action=report_thd)
     settle_parser = commands.add_parser("settle", help="time for the envelope to stay within a band of its end level")
     settle_parser.add_argument("--file", default="settle.txt")
@@ -163,8 +185,11 @@ def main(argv=None):
     settle_parser.add_argument("--name", default="channel_settle_ms", help="figure name to print")
     settle_parser.add_argument("--cycles", type=int, default=10, help="cycles that make the end level")
     settle_parser.set_defaults(action=report_settle)
-    dr_parser = commands.add_parser("dr", help="dynamic range from dr_<mV>.txt records and dr_noise.txt")
+    dr_parser = commands.add_parser("dr", help="dynamic range from one record of rising levels and dr_noise.txt")
+    dr_parser.add_argument("--file", default="dr.txt")
+    dr_parser.add_argument("--segments", required=True, help="input mVpk and the end of its window in s, e.g. 100:0.12,200:0.135")
     dr_parser.add_argument("--cycles", type=int, default=10)
+    dr_parser.add_argument("--settle-db", type=float, default=0.1)
     dr_parser.add_argument("--limit-dbc", type=float, default=-40.0)
     dr_parser.set_defaults(action=report_dr)
     sequence_parser = commands.add_parser("sequence", help="forced gain steps that the sequencer set, from sequence.txt")

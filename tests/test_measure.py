@@ -149,6 +149,19 @@ def test_post_thd_garbled_record_fails(tmp_path):
     assert post.main(["--folder", str(tmp_path), "thd"]) == 1
 
 
+def test_post_thd_prints_settled_figures(tmp_path, capsys):
+    write(tmp_path / "thd.txt", *tone_record([0.2] * 5 + [0.1] * 20, harmonic3=0.01))
+    assert post.main(["--folder", str(tmp_path), "thd"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["thd_dbc"]) == pytest.approx(-40.0, abs=0.05)
+    assert float(lines["vout_mvpk"]) == pytest.approx(100.0, abs=0.1)
+
+
+def test_post_thd_unsettled_record_fails(tmp_path):
+    write(tmp_path / "thd.txt", *tone_record([0.1 * 1.01 ** k for k in range(25)]))
+    assert post.main(["--folder", str(tmp_path), "thd"]) == 1
+
+
 # SETTLING
 
 def test_settling_time_of_known_envelope():
@@ -189,18 +202,35 @@ def test_largest_within_fails_when_nothing_is_within():
         tone.largest_within([0.1, 0.2], [-35.0, -30.0], -40.0)
 
 
+def rising_levels(levels):
+    """Twelve cycles at each (amplitude, third-harmonic ratio) in turn, as the dr bench's one record."""
+    points = 200
+    time = np.arange(12 * len(levels) * points + 1) / (TONE_HZ * points)
+    cycle = np.minimum((time * TONE_HZ).astype(int) // 12, len(levels) - 1)
+    amplitude = np.array([level for level, _ in levels])[cycle]
+    third = np.array([ratio for _, ratio in levels])[cycle]
+    phase = 2 * np.pi * TONE_HZ * time
+    return time, 0.5 + amplitude * (np.sin(phase) + third * np.sin(3 * phase))
+
+
 def test_post_dr_combines_thd_and_noise(tmp_path, capsys):
-    for level, third in [(100, 0.001), (200, 0.01), (400, 0.1)]:
-        write(tmp_path / f"dr_{level}.txt", *tone_record([level * 1e-3] * 12, harmonic3=third))
+    write(tmp_path / "dr.txt", *rising_levels([(0.1, 0.001), (0.2, 0.01), (0.4, 0.1)]))
     (tmp_path / "dr_noise.txt").write_text(" 1.000000e+00  2.000000e-05\n")
-    assert post.main(["--folder", str(tmp_path), "dr"]) == 0
+    segments = "100:0.012,200:0.024,400:0.036"
+    assert post.main(["--folder", str(tmp_path), "dr", "--segments", segments]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["dr_db"]) == pytest.approx(20 * np.log10(0.2 / np.sqrt(2) / 2e-5), abs=0.05)
 
 
 def test_post_dr_without_noise_fails(tmp_path):
-    write(tmp_path / "dr_100.txt", *tone_record([0.1] * 12))
-    assert post.main(["--folder", str(tmp_path), "dr"]) == 1
+    write(tmp_path / "dr.txt", *tone_record([0.1] * 12))
+    assert post.main(["--folder", str(tmp_path), "dr", "--segments", "100:0.012"]) == 1
+
+
+def test_post_dr_unsettled_segment_fails(tmp_path):
+    write(tmp_path / "dr.txt", *tone_record([0.1 * 1.01 ** k for k in range(12)]))
+    (tmp_path / "dr_noise.txt").write_text(" 1.000000e+00  2.000000e-05\n")
+    assert post.main(["--folder", str(tmp_path), "dr", "--segments", "100:0.012"]) == 1
 
 
 # FORCED GAIN SEQUENCE
