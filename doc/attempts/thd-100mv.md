@@ -23,3 +23,25 @@ Three attempts are recorded. The row stays pending with its best figures, -39.70
 ## Decomposition and fourth attempt
 
 The decomposition of the channel step by step, its probes and the change are in the note "THD at 100 mVpk: decomposition and fix". The fourth attempt returns Gm2's feedback-side gate stack to the servo's low-pass node and lifts Gm1's input-pair drains. On the schematic core of e3d9d25 the thd bench gives -42.50 dBc at ff_hot (-32.19 without the change), and 160 ms records give -43.49 dBc at tt (-40.88 without) and -38.94 dBc at ss_cold (-41.12 without) once the loop has settled. The row therefore misses -40 dBc at ss_cold, where Gm1's gate pumping sets the second harmonic once the G2N stack no longer cancels part of it.
+
+## Fifth attempt: complementary Gm1 stacks
+
+Each Gm1 gate-bias stack now alternates NMOS elements, gated from the replica above VGB, with PMOS
+elements gated from a PMOS replica one V_SG below VGB, as Gm2's stacks already do. The first cut
+ruled this out because VGB sat only 0.29 V above VSS at ff_hot. With VGB lifted for the tail
+cascodes, a PMOS replica of W/L 4 at 3 nA puts GPV about 0.1 V above VSS there. A replica of W/L 1
+put it at 45 mV, where its NMOS sink left saturation and the channel's operating point at the clamp
+did not converge at ff_hot (noise bench, source stepping failed).
+
+The thd bench was changed with it: the tone fades in over 10 ms, the record runs to 150 ms, and the
+post fails when the fundamental moves by more than 0.1 dB between the last two windows of 10 cycles.
+
+| change | tt | ss_cold | ff_hot | core | run |
+|---|---|---|---|---|---|
+| fourth attempt, 150 ms thd bench | | -40.16 | | schematic | `signoff sim signoff/pumla.toml thd --corner ss_cold --schematic` |
+| fifth attempt, PMOS replica W/L 1 | -47.87 | -47.19 | -43.73 | schematic | same, three corners |
+| fifth attempt, PMOS replica W/L 4 (kept) | -48.77 | -47.76 | -43.12 | schematic | same, three corners |
+
+The row is met at every corner on the schematic with the fifth attempt. ff_hot stays short of the
+-46 dBc stretch row. There the next contributors named by the decomposition are the ripple on I_G
+from the rectifier's gate pumping and the ripple on the servo's low-pass node into G4.

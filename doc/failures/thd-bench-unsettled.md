@@ -6,4 +6,4 @@ The settled figure at ss_cold is worse than the bench's, because the distortion 
 
 Cause: the 100 mVpk tone hits the channel at the clamp gain, the detector attacks past the settled gain, and the release (about 100 ms) brings it back. The record is shorter than the release.
 
-Fix, not made here because the row and its bench are shared: a record that starts its window after at least two release time constants, or a start from the settled detector state. Until then the figures of the fix are given both from the bench and from 160 ms records.
+Fix: the thd bench fades the tone in over 10 ms, as the law bench does, records to 150 ms and reads the last 10 cycles, and its post fails when the fundamental moves by more than 0.1 dB between the last two windows of 10 cycles. Even with the fade-in the envelope at ss_cold dipped to 48 mVpk and took about 100 ms to settle (development copy of the thd deck, extracted core). The dr bench reads its three levels from one record in the same way.
