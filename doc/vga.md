@@ -48,9 +48,12 @@ as well (see Open items). In the channel power-up transient the servo brings VOU
 
 IB_VGA runs through a replica NMOS (W/L 5) and then through a two-diode stack whose top is the gate
 bias VGB. The port node IB_VGA therefore sits one replica V_GS above VGB. Each Gm1 gate returns to
-VGB through four long NMOS elements (0.3/150 um) whose gate is IB_VGA, so the zero-bias conductance
-is set by the W/L ratio to the replica instead of by leakage. NMOS precharge switches driven by PRE
-tie each Gm1 gate to VGB; with PRE low their V_GS is about -0.4 V.
+VGB through four long elements (0.3/150 um) that alternate NMOS, gated from IB_VGA, and PMOS,
+gated from GPV, the gate of a PMOS replica (W/L 4 at 3 nA) whose source is VGB. The zero-bias
+conductance is therefore set by the W/L ratio to the replicas instead of by leakage, and a swing at
+the gate turns one kind of element on in each direction, so the stack does not pump the gate off
+its DC (failure note vga-gm1-gate-pumping-ss-cold). GPV sits about 0.1 V above VSS at ff_hot. NMOS
+precharge switches driven by PRE tie each Gm1 gate to VGB; with PRE low their V_GS is about -0.4 V.
 
 Gm2's gates return to VCM (G2P) and to VLP (G2N), the servo's low-pass copy of VOUT, so at DC Gm2
 sees VOUT - VCM with its whole transconductance, about five times its attenuated value at audio, and
@@ -231,7 +234,9 @@ by about 1.4 mV/ms, so it would reach 40 mV near 150 ms if the trend holds. That
 - Gm1 alone reached only -43.2 dBc HD3 at ss_cold, where UT is smallest (first cut).
 - The residual output offset of the proportional servo with mismatch has not been measured; the
   output_offset row over 30 samples carries it.
-- The IG node reached 0.67 V at the clamp at ss_cold in the first cut, above the 0.65 V the test mux
-  allows, and the IB_VGA port 0.74 V, just above the VDD - 0.35 V that the bias block allows.
+- The IG node reaches 0.76 V at the clamp at ss_cold with the second cut's replica (0.65 V in the
+  first cut). The controller's output device keeps 0.27 V of V_SD there, and the clamp current moved
+  by 0.7 % (attempt record of gain_step_18db). The IB_VGA port sits one replica V_GS higher with the
+  lifted VGB, close to the VDD - 0.35 V that the bias block allows at ss_cold.
 - The block benches still carry the 10 MOhm and 1 TH aid from VOUT to VCM. Now that Gm2 holds the
   DC, they should lose it.
