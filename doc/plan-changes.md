@@ -33,7 +33,7 @@ servo's own loop (G4 on VS against VCF) is unchanged.
 - The four-element stacks from G1P and G1N to VGB alternate NMOS elements, gated from the replica
   above VGB as before, with PMOS elements gated from a new PMOS replica one V_SG below VGB (3 nA,
   W/L 4). The all-NMOS stacks conducted more on G1P's negative peaks and pumped G1P 10 to 15 mV above
-  G1N at ss_cold. GPV, the PMOS elements' gate, sits about 0.1 V above VSS at ff_hot.
+  G1N at ss_cold. GPV, the PMOS elements' gate, sits 76 mV above VSS at ff_hot, and the input gates' tunnelling current through the weaker PMOS elements holds G1P and G1N 23 to 31 mV below VGB at the clamp.
 - VGB is about 50 to 75 mV higher (longer XMB1, and XNC1 with it), so Gm1's tail cascodes keep more
   V_DS at 8x and near the clamp.
 - The input cascode diode XNC2 is half as wide, so the input pair's drains sit about 20 mV higher
