@@ -98,6 +98,36 @@ cascodes XK1 and XK2 keep only 52 mV at the clamp at ss_cold. G4 still passes it
 the output noise power, because its tail grows with I_G. Gm1's inputs and tails are now the largest
 parts of the total.
 
+## Second cut, extracted
+
+Cells as at the commit that added the complementary Gm1 stacks, VGA core drawn again and extracted
+(`make noise-split`).
+
+| network | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gm1 inputs | 23.9 % | 20.5 % | 21.9 % |
+| Gm1 tails and I_G diodes | 16.5 % | 15.4 % | 11.0 % |
+| Gm1 mirrors and cascodes | 16.9 % | 15.1 % | 15.1 % |
+| Mirror degeneration | 20.0 % | 17.9 % | 20.3 % |
+| Gm1 gate-bias stacks and VGB | 2.0 % | 0.8 % | 5.1 % |
+| Gm2 | 4.7 % | 3.6 % | 7.6 % |
+| Servo G4 and mirrors | 10.0 % | 7.8 % | 12.0 % |
+| Servo low-pass | 0.4 % | 0.1 % | 1.4 % |
+| Bias block | 3.2 % | 4.8 % | 4.6 % |
+| Rectifier | 0.0 % | 0.0 % | 0.0 % |
+| Controller and test mux (I_G) | 2.2 % | 14.0 % | 0.7 % |
+| Others | 0.2 % | 0.2 % | 0.3 % |
+| stacks, degeneration and servo together | 32.4 % | 26.6 % | 38.8 % |
+| clamp gain at 1 kHz (dB) | 32.53 | 31.55 | 30.96 |
+| output noise (uVrms) | 956 | 899 | 882 |
+| input-referred noise (uVrms) | 23.89 | 25.44 | 26.81 |
+
+The row input_noise is met at every corner on the extracted core. The budget of a third for the
+stacks, the degeneration and the servo is met at tt and ss_cold and missed at ff_hot (38.8 %), where
+the degeneration and G4 are most of it. At ss_cold the controller and test mux give 14 % against
+4.5 % on the schematic of the first table above. The IG node sits at 0.76 V there, and we have not
+yet split that share between the controller's output device and the test mux's switch.
+
 ## Clamp gain
 
 The clamp gain at ff_hot is 2.2 to 2.4 dB below tt's (schematic, cells as at 6bf7384 and 1b2e4ea). I_G at the clamp is 13 % above tt's
