@@ -1,10 +1,12 @@
 PUMLA law: settled output against input from 1 to 100 mVpk at 1 kHz
 .include circuit/pumla_channel.spice
 .include bench/fixture.spice
-.param amp=1m
-* The tone fades in over 10 ms from the operating point at the clamp. Switched on at full level
-* it drives VOUT rail to rail for the first milliseconds, which no settled figure needs.
-BSRC src 0 v = amp * min(time / 10m, 1) * sin(6.283185307e3 * time)
+* One staircase from 1 to 100 mVpk. The tone fades in to 1 mVpk over 20 ms from the operating point
+* at the clamp and then rises to each next level on a zero crossing every 25 ms. Rising steps
+* settle at the attack rate, while a level started from the clamp or from above settles at the
+* release rate, which at ss_cold took longer than 100 ms. The post reads the last 10 cycles of each
+* level and fails unless their two halves agree within 0.1 dB.
+BSRC src 0 v = (1m * min(time / 20m, 1) + 1m * (time > 60m) + 3m * (time > 85m) + 5m * (time > 110m) + 10m * (time > 135m) + 30m * (time > 160m) + 50m * (time > 185m)) * sin(6.283185307e3 * time)
 VTE ten 0 0
 VG0 gsel0 0 0
 VG1 gsel1 0 0
@@ -14,14 +16,7 @@ VA0 asel0 0 0
 VA1 asel1 0 0
 CAT atest 0 2p
 .control
-* Each level starts from the operating point with no tone, where the gain sits at its clamp.
-foreach mv 1 2 5 10 20 50 100
-  let level = $mv * 1e-3
-  alterparam amp = $&level
-  reset
-  tran 10u 30m 0 10u
-  wrdata law_{$mv}.txt v(vout)
-  destroy all
-end
+tran 10u 210m 0 10u
+wrdata law.txt v(vout)
 .endc
 .end

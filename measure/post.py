@@ -47,12 +47,26 @@ def settled_thd(path, cycles):
     return tone.thd_dbc(time, value, TONE_HZ, time[-1] - cycles / TONE_HZ, cycles)
 
 
+LAW_SEGMENTS = "1:0.06,2:0.085,5:0.11,10:0.135,20:0.16,50:0.185,100:0.21"
+
+
+def law_outputs(folder, file="law.txt", segments=LAW_SEGMENTS, cycles=10, settle_db=0.1):
+    """Settled output of each level of the law bench's staircase, as {input mVpk: output Vpk}."""
+    time, value = load(folder / file)
+    outputs = {}
+    for segment in segments.split(","):
+        level, end = (float(part) for part in segment.split(":"))
+        outputs[level], _ = segment_figures(time, value, end, cycles, settle_db)
+    return outputs
+
+
 def report_law(arguments):
-    files = levels(run_folder(arguments), "law")
-    if arguments.expect and len(files) != arguments.expect:
-        raise MeasureError(f"{len(files)} law points, expected {arguments.expect}")
-    inputs = list(files)
-    outputs = [settled_amplitude(path, arguments.cycles) for path in files.values()]
+    found = law_outputs(run_folder(arguments), arguments.file, arguments.segments, arguments.cycles,
+                        arguments.settle_db)
+    if arguments.expect and len(found) != arguments.expect:
+        raise MeasureError(f"{len(found)} law points, expected {arguments.expect}")
+    inputs = list(found)
+    outputs = list(found.values())
     for level, output in zip(inputs, outputs):
         print(f"vout_{level:g}mv_mvpk = {1e3 * output:.4f}")
     exponent, error, change = law.fit([1e-3 * level for level in inputs], outputs)
@@ -164,8 +178,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     commands = parser.add_subparsers(dest="command", required=True)
-    law_parser = commands.add_parser("law", help="power-law fit of law_<mV>.txt records")
+    law_parser = commands.add_parser("law", help="power-law fit of the settled levels of one staircase record")
+    law_parser.add_argument("--file", default="law.txt")
+    law_parser.add_argument("--segments", default=LAW_SEGMENTS, help="input mVpk and the end of its window in s")
     law_parser.add_argument("--cycles", type=int, default=10)
+    law_parser.add_argument("--settle-db", type=float, default=0.1)
     law_parser.add_argument("--expect", type=int, default=0, help="number of records that must be there")
     law_parser.add_argument("--table", action="store_true", help="also print a table of the sweep")
     law_parser.set_defaults(action=report_law)

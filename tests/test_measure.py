@@ -116,21 +116,37 @@ def test_bad_file_fails(name):
         load(CASES / name)
 
 
+def rising_levels(levels):
+    """Twelve cycles at each (amplitude, third-harmonic ratio) in turn, as the dr bench's one record."""
+    points = 200
+    time = np.arange(12 * len(levels) * points + 1) / (TONE_HZ * points)
+    cycle = np.minimum((time * TONE_HZ).astype(int) // 12, len(levels) - 1)
+    amplitude = np.array([level for level, _ in levels])[cycle]
+    third = np.array([ratio for _, ratio in levels])[cycle]
+    phase = 2 * np.pi * TONE_HZ * time
+    return time, 0.5 + amplitude * (np.sin(phase) + third * np.sin(3 * phase))
+
+
 def test_post_law_prints_figures(tmp_path, capsys):
-    for level in [1, 10, 100]:
-        time, value = tone_record([0.1 * (level / 100) ** 0.25] * 12)
-        write(tmp_path / f"law_{level}.txt", time, value)
-    assert post.main(["--folder", str(tmp_path), "law", "--expect", "3"]) == 0
+    levels = [(0.1 * (level / 100) ** 0.25, 0.0) for level in [1, 10, 100]]
+    write(tmp_path / "law.txt", *rising_levels(levels))
+    segments = "1:0.012,10:0.024,100:0.036"
+    assert post.main(["--folder", str(tmp_path), "law", "--segments", segments, "--expect", "3"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["law_exponent"]) == pytest.approx(0.25, abs=1e-3)
     assert float(lines["out_change_db"]) == pytest.approx(10.0, abs=0.02)
 
 
 def test_post_law_missing_point_fails(tmp_path):
-    for level in [1, 100]:
-        time, value = tone_record([0.1] * 12)
-        write(tmp_path / f"law_{level}.txt", time, value)
-    assert post.main(["--folder", str(tmp_path), "law", "--expect", "3"]) == 1
+    write(tmp_path / "law.txt", *rising_levels([(0.05, 0.0), (0.1, 0.0)]))
+    segments = "1:0.012,10:0.024,100:0.036"
+    assert post.main(["--folder", str(tmp_path), "law", "--segments", segments, "--expect", "3"]) == 1
+
+
+def test_post_law_unsettled_level_fails(tmp_path):
+    write(tmp_path / "law.txt", *tone_record([0.05 * 1.01 ** k for k in range(12)] + [0.1] * 12))
+    segments = "1:0.012,100:0.024"
+    assert post.main(["--folder", str(tmp_path), "law", "--segments", segments]) == 1
 
 
 def test_post_step_picks_worst_in_both_orders(tmp_path, capsys):
@@ -200,17 +216,6 @@ def test_largest_within_takes_the_first_crossing():
 def test_largest_within_fails_when_nothing_is_within():
     with pytest.raises(MeasureError):
         tone.largest_within([0.1, 0.2], [-35.0, -30.0], -40.0)
-
-
-def rising_levels(levels):
-    """Twelve cycles at each (amplitude, third-harmonic ratio) in turn, as the dr bench's one record."""
-    points = 200
-    time = np.arange(12 * len(levels) * points + 1) / (TONE_HZ * points)
-    cycle = np.minimum((time * TONE_HZ).astype(int) // 12, len(levels) - 1)
-    amplitude = np.array([level for level, _ in levels])[cycle]
-    third = np.array([ratio for _, ratio in levels])[cycle]
-    phase = 2 * np.pi * TONE_HZ * time
-    return time, 0.5 + amplitude * (np.sin(phase) + third * np.sin(3 * phase))
 
 
 def test_post_dr_combines_thd_and_noise(tmp_path, capsys):

@@ -41,8 +41,9 @@ def sweep(folder, prefix):
 def plot_law():
     figure, axes = plt.subplots(figsize=(5.2, 3.6))
     for corner in CORNERS:
-        inputs, files = sweep(BUILD / f"plots/law_{corner}", "law")
-        outputs = np.array([post.settled_amplitude(path, 10) for path in files.values()])
+        found = post.law_outputs(BUILD / f"plots/law_{corner}")
+        inputs = np.array([1e-3 * level for level in found])
+        outputs = np.array(list(found.values()))
         exponent, _, change = law.fit(inputs, outputs)
         axes.loglog(1e3 * inputs, 1e3 * outputs, "o", color=COLOURS[corner],
                     label=f"{corner}: exponent {exponent:.3f}, {change:.1f} dB")
@@ -83,8 +84,13 @@ def plot_steps():
 def plot_thd():
     figure, axes = plt.subplots(figsize=(5.2, 3.6))
     for corner in CORNERS:
-        inputs, files = sweep(BUILD / f"plots/law_{corner}", "law")
-        thds = [post.settled_thd(path, 10) for path in files.values()]
+        time, value = load(BUILD / f"plots/law_{corner}" / "law.txt")
+        inputs, thds = [], []
+        for segment in post.LAW_SEGMENTS.split(","):
+            level, end = (float(part) for part in segment.split(":"))
+            inputs.append(1e-3 * level)
+            thds.append(post.segment_figures(time, value, end, 10, 0.1)[1])
+        inputs = np.array(inputs)
         axes.semilogx(1e3 * inputs, thds, "o-", color=COLOURS[corner], label=corner)
         print(f"thd {corner}: " + ", ".join(f"{1e3 * level:g} mVpk {thd:.1f} dBc" for level, thd in zip(inputs, thds)))
     axes.axhline(-40, color="grey", linewidth=0.8, linestyle=":")
