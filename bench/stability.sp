@@ -1,7 +1,7 @@
-PUMLA stability: loop gains of Gm2 at VOUT, the offset servo, Gm2's DC return and the controller's G2
+PUMLA stability: loop gains of Gm2 at VOUT, the offset servo and the controller's G2
 .include circuit/pumla_channel.spice
 * Each loop is opened at its own port by a 1 TH choke that carries the bias and a 1 TF capacitor
-* that injects the test signal. The deck holds one circuit at a time (loop = 1 to 4), so each
+* that injects the test signal. The deck holds one circuit at a time (loop = 1, 2 or 3), so each
 * state gets an operating point of its own circuit: the clamp with no tone and the forced 1x state
 * for the VGA and servo loops, and for the controller iED of 0.4, 1 and 3 times IEDREF (near
 * the 1 mVpk point, near the 100 mVpk point and overload).
@@ -30,25 +30,16 @@ XL6 ibm ibm 0 0 sg13_lv_nmos w=2u l=8u
 .if (loop == 1)
 * VGA FEEDBACK LOOP
 RS 0 vin 10k
-X1 vdd 0 vin o f o lp lp vb vb vcm at ten g0 off off off off off pumla_core
+X1 vdd 0 vin o f o vb vb vcm at ten g0 off off off off off pumla_core
 XB o f sig stab_break
 CL o 0 1p
 CA at 0 2p
 .elseif (loop == 2)
 * SERVO LOOP
 RS 0 vin 10k
-X1 vdd 0 vin o o f lp lp vb vb vcm at ten g0 off off off off off pumla_core
+X1 vdd 0 vin o o f vb vb vcm at ten g0 off off off off off pumla_core
 XB o f sig stab_break
 CL o 0 1p
-CA at 0 2p
-.elseif (loop == 4)
-* GM2 DC RETURN
-* Gm2's feedback-side gate stack returns to the servo's low-pass node, so this loop runs from VOUT
-* through the servo's stack to VLP and back through Gm2. It is opened at the VGA's VLP input.
-RS 0 vin 10k
-X1 vdd 0 vin vo vo vo o f vb vb vcm at ten g0 off off off off off pumla_core
-XB o f sig stab_break
-CL vo 0 1p
 CA at 0 2p
 .else
 * CONTROLLER LOOP
@@ -69,7 +60,7 @@ XBR o f sig stab_break
 .endif
 
 .control
-foreach circuit 1 2 3 4
+foreach circuit 1 2 3
   alterparam loop = $circuit
   if $circuit = 3
     set runs = ( 0.4 1 3 )
@@ -81,7 +72,7 @@ foreach circuit 1 2 3 4
   * VGA loop and later the servo loop at forced 1x at ss_cold had no usable AC solution (the gain
   * jumped between 0 and 280 dB from point to point), so each sweep starts at least a decade below
   * its lowest crossover.
-  if $circuit = 2 | $circuit = 4
+  if $circuit = 2
     set fstart = 0.1
   else
     set fstart = 1
@@ -97,30 +88,17 @@ foreach circuit 1 2 3 4
     ac dec 20 $fstart 100Meg
     let loop_db = db(-v(o) / v(f))
     let loop_deg = 180 / pi * cph(-v(o) / v(f))
-    if $circuit = 4
-      * G4 holds VOUT's DC about ten times harder than Gm2, so this loop may stay below 0 dB. Its
-      * peak gain is printed, and a phase margin only where it crosses.
-      meas ac peak max loop_db
-      echo "dc_return_peak_db = $&peak"
-      if peak > 0
-        meas ac fu when loop_db = 0 fall = 1
-        meas ac phase find loop_deg at = fu
-        let pm = 180 + phase
-        echo "dc_return_pm_deg = $&pm"
-      end
-    else
-      meas ac fu when loop_db = 0 fall = 1
-      meas ac phase find loop_deg at = fu
-      let pm = 180 + phase
-      if $circuit = 1
-        echo "vga_pm_deg = $&pm"
-      end
-      if $circuit = 2
-        echo "servo_pm_deg = $&pm"
-      end
-      if $circuit = 3
-        echo "controller_pm_deg = $&pm"
-      end
+    meas ac fu when loop_db = 0 fall = 1
+    meas ac phase find loop_deg at = fu
+    let pm = 180 + phase
+    if $circuit = 1
+      echo "vga_pm_deg = $&pm"
+    end
+    if $circuit = 2
+      echo "servo_pm_deg = $&pm"
+    end
+    if $circuit = 3
+      echo "controller_pm_deg = $&pm"
     end
   end
 end

@@ -11,12 +11,7 @@ VSRV isrv 0 0.3
 VSRC src 0 dc 0 sin(0 0.1 1k)
 RSRC src vin 10k
 
-XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vlp vga
-
-* SERVO LOW-PASS
-* Gm2's feedback-side gate stack returns to the servo's low-pass copy of VOUT, 4 GOhm onto 20 pF.
-RLP vout vlp 4g
-CLP vlp 0 20p
+XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vga
 
 * LOAD
 * The rectifier input is its 0.43 pF coupling capacitor in series with 1.9 pF to VSS.

@@ -1,10 +1,10 @@
-* PUMLA channel top. VFB, VSNS, VLPFB and VBFB are separate on the core only so that the
-* stability bench can open those loops. The channel joins them to VOUT, VLP and VB.
+* PUMLA channel top. VFB, VSNS and VBFB are separate on the core only so that the
+* stability bench can open those loops. The channel joins them to VOUT and VB.
 
-.subckt pumla_core VDD VSS VIN VOUT VFB VSNS VLP VLPFB VB VBFB VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1
+.subckt pumla_core VDD VSS VIN VOUT VFB VSNS VB VBFB VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1
 XBIAS VDD VSS PRE VCM IREF2 IAGCREF IEDREF IB_VGA IB_SRV IB_RECT IB_PD IB_CTL IB_MUX bias
-XVGA VDD VSS VIN VOUT VFB VCM IGV IREF2 IB_VGA PRE ISRV GCD GPD VLPFB vga
-XSRV VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCD GPD VLP servo
+XVGA VDD VSS VIN VOUT VFB VCM IGV IREF2 IB_VGA PRE ISRV GCD GPD vga
+XSRV VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCD GPD servo
 XRECT VDD VSS VOUT VCM IRECT IB_RECT PRE rectifier
 XPD VDD VSS IRECT IED IEDMON IB_PD peak_detector
 XCTL VDD VSS IED IEDREF IAGCREF IB_CTL IGC VB VBFB controller
@@ -34,5 +34,5 @@ XWBM IB_MUX VSS cparasitic c=20f
 .ends pumla_core
 
 .subckt pumla_channel VDD VSS VIN VOUT VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1
-XCORE VDD VSS VIN VOUT VOUT VOUT VLP VLP VB VB VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1 pumla_core
+XCORE VDD VSS VIN VOUT VOUT VOUT VB VB VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1 pumla_core
 .ends pumla_channel

@@ -1,4 +1,4 @@
-.subckt servo VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCS GPS VS
+.subckt servo VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCS GPS
 
 * BIAS
 XNB IB_SRV IB_SRV VSS VSS sg13_lv_nmos w=4u l=4u
@@ -13,8 +13,8 @@ XNN VCNS VCNS VSS VSS sg13_lv_nmos w=0.5u l=16u
 * because G4's tail does. An integrator here had pA currents at its output node, and the channel's
 * operating point did not converge with it. NMOS and PMOS elements alternate, so a large VOUT swing
 * pumps VS far less than through an all-NMOS stack, though a full-level tone at ff_hot still lifts VS
-* about 45 mV above VOUT's mean. The gates come from the VGA's replicas, GCS one V_GS above VCM and
-* GPS one V_SG below it. VS is a port because Gm2's feedback-side gate stack returns to it.
+* about 30 mV above VOUT's mean. The gates come from the VGA's replicas, GCS one V_GS above VCM and
+* GPS one V_SG below it.
 XLV VSNS VS GCS GPS VDD VSS servo_stack
 XCS VS VSS cap_cmim w=115.5u l=115.5u ; 20 pF
 XSW VS PRE VCM VSS sg13_lv_nmos w=0.3u l=1u ; precharge to zero correction

@@ -1,4 +1,4 @@
-.subckt vga VDD VSS VIN VOUT VFB VCM IG IREF2 IB_VGA PRE ISRV GCD GPD VLP
+.subckt vga VDD VSS VIN VOUT VFB VCM IG IREF2 IB_VGA PRE ISRV GCD GPD
 
 * GAIN CURRENT INPUT
 * The lv NMOS gains about 6 % per 100 mV of V_DS in weak inversion, so the tails are cascoded from
@@ -134,13 +134,11 @@ XC3N VFB G2N cap_cmim w=25.8u l=25.8u
 XC4N G2N VSS cap_cmim w=51u l=51u
 
 * GM2 GATE BIAS
-* Gm2's gates return to VCM and to VLP, the servo's low-pass copy of VOUT, so Gm2 holds VOUT's DC
-* at VCM and the servo trims only the offsets. Returned to VOUT itself, the stack on G2N carried
-* 0.8 of the output swing, and its rectified current set most of the channel's second harmonic at
-* ff_hot. From VLP it carries only G2N's own swing, A2 times VOUT.
-* The stacks alternate NMOS elements, gated one replica V_GS above VCM, with PMOS elements gated
-* one replica V_SG below it, so a large swing turns one kind hard on and leaves the other at its
-* own current. An all-NMOS stack conducted far more on the negative peaks and pumped G2N down.
+* Gm2's gates return to VCM and VFB, so Gm2 holds VOUT's DC at VCM with its full transconductance
+* and the servo trims only the offsets. The stacks alternate NMOS elements, gated one replica V_GS
+* above VCM, with PMOS elements gated one replica V_SG below it. A large VOUT swing then turns one
+* kind of element hard on and leaves the other at its own current, so the stack conducts alike both
+* ways. An all-NMOS stack conducted far more on the negative peaks and pumped G2N down.
 * The NMOS replica feeds 3 nA into VCM and the PMOS replica takes 3 nA out of it.
 XMGS GCS NB VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA, a tenth of the NB diode
 XMGR GCS GCS VDD VDD sg13_lv_pmos w=1u l=8u
@@ -179,9 +177,9 @@ XR2N8 R2N7 GPD R2N8 VDD sg13_lv_pmos w=0.3u l=30u
 XR2N9 R2N8 GCD R2N9 VSS sg13_lv_nmos w=0.3u l=30u
 XR2N10 R2N9 GPD R2N10 VDD sg13_lv_pmos w=0.3u l=30u
 XR2N11 R2N10 GCD R2N11 VSS sg13_lv_nmos w=0.3u l=30u
-XR2N12 R2N11 GPD VLP VDD sg13_lv_pmos w=0.3u l=30u
+XR2N12 R2N11 GPD VFB VDD sg13_lv_pmos w=0.3u l=30u
 XS2P G2P PRE VCM VSS sg13_lv_nmos w=0.3u l=1u
-XS2N G2N PRE VLP VSS sg13_lv_nmos w=0.3u l=1u
+XS2N G2N PRE VFB VSS sg13_lv_nmos w=0.3u l=1u
 
 * GM2 DOUBLET
 XM3A J1 G2P S2A VSS sg13_lv_nmos w=16u l=4u ng=4

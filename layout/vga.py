@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 GDS = "build/layout/vga.gds"
 PNG = "doc/vga_layout.png"
 
-PORTS = "VDD VSS VIN VOUT VFB VCM IG IREF2 IB_VGA PRE ISRV GCD GPD VLP".split()
+PORTS = "VDD VSS VIN VOUT VFB VCM IG IREF2 IB_VGA PRE ISRV GCD GPD".split()
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -138,7 +138,7 @@ def element(kind, length, gate, left, right):
 r1p = joints("R1P", "G1P", "VGB", 4)
 r1n = joints("R1N", "G1N", "VGB", 4)
 r2p = joints("R2P", "G2P", "VCM", 12)
-r2n = joints("R2N", "G2N", "VLP", 12)
+r2n = joints("R2N", "G2N", "VFB", 12)
 
 
 def r1_rows(nets):
@@ -172,7 +172,7 @@ slices = [
         n(0.5, 50, "VCN", "VCN", "VSS"), n(4, 4, "PC2", "NB", "VSS"), n(7, 2, "VC2", "VC2", "NC1", fingers=2),
         n(4, 4, "NC0", "NC0", "VSS"), n(1, 2, "GCD", "GCD", "VCM"),
     ], [
-        n(0.3, 1, "G2P", "PRE", "VCM"), n(0.3, 1, "G2N", "PRE", "VLP"),
+        n(0.3, 1, "G2P", "PRE", "VCM"), n(0.3, 1, "G2N", "PRE", "VFB"),
         n(0.5, 8, "VCP", "IGM", "VSS"), n(0.4, 4, "GCS", "NB", "VSS"), n(0.4, 4, "GPD", "NB", "VSS"),
         n(4, 4, "NB", "NB", "VSS"), n(5, 4, "SRVN", "NB", "VSS"), n(2, 4, "VCP", "NB", "VSS"),
         n(0.4, 4, "VCM", "NB", "VSS"), n(0.4, 4, "GPV", "NB", "VSS"),

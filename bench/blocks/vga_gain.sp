@@ -10,8 +10,8 @@ IBS vdd ibs 30n
 VSRC src 0 dc 0 ac 1
 RSRC src vin 10k
 
-XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vlp vga
-XS vdd 0 vout vout vcm isrv ibs pre gcd gpd vlp servo
+XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vga
+XS vdd 0 vout vout vcm isrv ibs pre gcd gpd servo
 CL vout 0 1p
 
 * OPERATING POINT AID

@@ -11,7 +11,7 @@ VHOLD vout 0 0.5
 VSRV isrv 0 0.3
 VFB vfb 0 dc 0.5 ac 1 sin(0.5 0.23 1k)
 
-XV vdd 0 vin vout vfb vcm ig iref2 ibv pre isrv gcd gpd vfb vga
+XV vdd 0 vin vout vfb vcm ig iref2 ibv pre isrv gcd gpd vga
 
 .control
 * small signal at 1 kHz

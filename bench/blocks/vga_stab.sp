@@ -9,8 +9,8 @@ IBV vdd ibv 30n
 IBS vdd ibs 30n
 RSRC vin 0 10k
 
-XV vdd 0 vin vout vfb vcm ig iref2 ibv pre isrv gcd gpd vlp vga
-XS vdd 0 vout vsns vcm isrv ibs pre gcd gpd vlp servo
+XV vdd 0 vin vout vfb vcm ig iref2 ibv pre isrv gcd gpd vga
+XS vdd 0 vout vsns vcm isrv ibs pre gcd gpd servo
 CL vout 0 1p
 
 * LOOP BREAKS

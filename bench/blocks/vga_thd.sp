@@ -11,7 +11,7 @@ VSRC src 0 dc 0 sin(0 0.1 1k)
 RSRC src vin 10k
 
 * GM1 ALONE, OUTPUT HELD AT VCM
-XA vdd 0 vin nhold nhold vcm ig iref2 ibv pre nsrv gcda gpda nhold vga
+XA vdd 0 vin nhold nhold vcm ig iref2 ibv pre nsrv gcda gpda vga
 VHOLD nhold 0 0.5
 VSRV nsrv 0 0.3
 
@@ -19,8 +19,8 @@ VSRV nsrv 0 0.3
 IIG2 vdd ig2 30n
 IREF22 vdd iref22 60n
 IBV2 vdd ibv2 30n
-XV vdd 0 vin vout vout vcm ig2 iref22 ibv2 pre isrv gcd gpd vlp vga
-XS vdd 0 vout vout vcm isrv ibs pre gcd gpd vlp servo
+XV vdd 0 vin vout vout vcm ig2 iref22 ibv2 pre isrv gcd gpd vga
+XS vdd 0 vout vout vcm isrv ibs pre gcd gpd servo
 CL vout 0 1p
 
 * OPERATING POINT AID (open at audio frequencies, see vga_gain)

@@ -17,8 +17,8 @@ XL4 ibp ibp 0 0 sg13_lv_nmos w=2u l=8u
 * rectifier's coupling and 1 pF.
 VSRC src 0 dc 0 ac 1
 RS src vin 10k
-XV vdd 0 vin vout vout vcm igv iref2 ibv pre isrv gcd gpd vlp vga
-XS vdd 0 vout vout vcm isrv ibs pre gcd gpd vlp servo
+XV vdd 0 vin vout vout vcm igv iref2 ibv pre isrv gcd gpd vga
+XS vdd 0 vout vout vcm isrv ibs pre gcd gpd servo
 XR vdd 0 vout vcm irect ibr pre rectifier
 XRL irect irect vdd vdd sg13_lv_pmos w=1u l=2u
 CL vout 0 1p

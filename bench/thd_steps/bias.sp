@@ -8,8 +8,7 @@ VSRC src 0 dc 0 sin(0 0.1 1k)
 RSRC src vin 10k
 
 XB vdd 0 pre vcm iref2 iagcref iedref ibv ibs ibr ibp ibc ibm bias
-* With no servo, Gm2's feedback-side gate stack returns to VOUT itself.
-XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vout vga
+XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vga
 
 * LOAD
 CL vout 0 1p

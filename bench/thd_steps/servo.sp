@@ -7,8 +7,8 @@ VSRC src 0 dc 0 sin(0 0.1 1k)
 RSRC src vin 10k
 
 XB vdd 0 pre vcm iref2 iagcref iedref ibv ibs ibr ibp ibc ibm bias
-XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vlp vga
-XS vdd 0 vout vout vcm isrv ibs pre gcd gpd vlp servo
+XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vga
+XS vdd 0 vout vout vcm isrv ibs pre gcd gpd servo
 
 * LOAD
 CL vout 0 1p
