@@ -55,16 +55,18 @@ the gate turns one kind of element on in each direction, so the stack does not p
 its DC (failure note vga-gm1-gate-pumping-ss-cold). GPV sits 76 mV above VSS at ff_hot. NMOS
 precharge switches driven by PRE tie each Gm1 gate to VGB; with PRE low their V_GS is about -0.4 V.
 
-Gm2's gates return to VCM (G2P) and to VLP (G2N), the servo's low-pass copy of VOUT, so at DC Gm2
-sees VOUT - VCM with its whole transconductance, about five times its attenuated value at audio, and
-it holds VOUT's DC at VCM. VFB now carries only the coupling capacitor to G2N. With the stack returned
-to VOUT itself it carried 0.8 of the output swing, and its rectified current was most of the
-channel's second harmonic at ff_hot (failure note vga-gm2-stack-full-swing). From VLP it carries
-only G2N's own swing. Each Gm2 stack has twelve elements of 0.3/30 um that alternate NMOS, gated one
+Gm2's gates return to VCM (G2P) and to VFB, that is VOUT (G2N), so at DC Gm2 sees VOUT - VCM with
+its whole transconductance, about five times its attenuated value at audio, and it holds VOUT's DC
+at VCM by itself. Each Gm2 stack has twelve elements of 0.3/30 um that alternate NMOS, gated one
 replica V_GS above VCM (GCD), and PMOS, gated one replica V_SG below VCM (GPD). The two 3 nA
 replicas sit on VCM, one feeding it and one draining it, so VCM does not move. On a large VOUT
 swing one kind of element turns hard on and the other limits the current at its own value, so the
-stack does not pump G2N. The corner is near 8 Hz. PRE ties G2P to VCM and G2N to VLP.
+stack does not pump G2N. The corner is near 8 Hz. PRE ties G2P to VCM and G2N to VFB.
+
+The stack on G2N carries VOUT - G2N, 0.8 of the output swing, and its rectified current is most of
+the channel's second harmonic at ff_hot (failure note vga-gm2-stack-full-swing). Returning it to the
+servo's low-pass node removed that, but left mismatch samples at ss_cold without an operating point
+and raised the servo's crossover, so it was withdrawn (failure note vga-gm2-dc-return-withdrawn).
 
 The Gm2 gates were first AC-coupled on both sides with 150 um elements to VGB. The channel then had
 no DC operating point, and the long elements were far from quasi-static at VOUT's slew rate (failure
@@ -74,9 +76,7 @@ notes vga-servo-operating-point and vga-pseudo-resistor-pumping).
 
 - The servo is proportional. VSNS (VOUT at the top level) reaches VS through ten alternating
   elements like Gm2's, about 4 GOhm, onto C_S = 20 pF to VSS, a pole near 3 Hz. The element gates
-  are the VGA's GCD and GPD. VS leaves the servo as VLP for Gm2's feedback-side gate stack, so
-  Gm2's DC loop closes through this pole. G4 holds VOUT's DC about ten times harder than Gm2, and
-  that loop peaks between -13.3 and -1.7 dB over the corners and states (stability bench, loop 4, schematic).
+  are the VGA's GCD and GPD.
 - G4 is a doublet like Gm1, with VS against VCF, and cascoded outputs into VOUT. VCF is VCM through
   the same stack and 20 pF as VS, because VCM carries the bias block's noise (servo-vcm-noise). Its tails are
   mirrored from ISRV, so its transconductance follows I_G, and the correction scales with the gain
@@ -98,9 +98,8 @@ notes vga-servo-operating-point and vga-pseudo-resistor-pumping).
 | VOUT | vga, servo | output at VCM, drives 1 pF |
 | VFB | vga | Gm2 feedback coupling capacitor, joined to VOUT at the top level |
 | VSNS | servo | G3 sense input, joined to VOUT at the top level |
-| VLP | servo to vga | the servo's VS, return of Gm2's feedback-side gate stack |
 | VCM | vga, servo | 0.5 V, gates and coupling capacitors only |
-| IG | vga | I_G into a two-diode NMOS stack; 0.23 V at 1x, 0.57 V at the clamp (tt); 0.67 V at the clamp at ss_cold |
+| IG | vga | I_G into a two-diode NMOS stack; 0.28 V at 1x, 0.71 V at the clamp (tt); 0.76 V at the clamp at ss_cold |
 | IREF2 | vga | 60 nA into an NMOS diode |
 | IB_VGA | vga | 30 nA into the replica and gate-bias stack; 0.52 V at tt, 0.74 V at ss_cold |
 | IB_SRV | servo | 30 nA into an NMOS diode |
