@@ -82,9 +82,17 @@ Other figures after the change (schematic, e3d9d25 with the change), all rows me
 
 The stability figures come from `signoff sim signoff/pumla.toml stability --corner <corner>` and the law from `signoff sim signoff/pumla.toml law --corner tt`. The DC return loop stays below 0 dB at every corner, so it has no crossover. It still needs a row of its own in the locked limits (for example a peak gain of at most -1 dB, or a margin if a later change makes it cross). The settled lines come from copies of the thd deck's run folder run by hand with `ngspice -b` to 160 ms, reading 150 to 160 ms.
 
-## Open
+## Outcome
 
-- ss_cold misses even the -40 dBc limit once the loop has settled, by 1.1 dB after the change and met by 1.1 dB before it. The cause is the pumping of Gm1's all-NMOS gate stack (failure note vga-gm1-gate-pumping-ss-cold). A stack that pumps alike both ways, or a smaller swing at G1P, is needed there.
-- At ff_hot the next contributors are I_G's 1 kHz ripple, from the rectifier's gate pumping (ga sits 1.45 mV above gb under the tone, a tenth of ga's 14.7 mVpk, so the half-waves differ, probe of the channel at ff_hot on 6bf7384 with the change), and the servo's VS ripple into G4.
-- The thd bench reads tt and ss_cold before the loop has settled (failure note thd-bench-unsettled).
-- The extracted core, `bench/vga_thd.sp` and the VGA core's own row wait for the redraw with the VLP pin and the new XNC2.
+The return of Gm2's stack to the servo's low-pass node was withdrawn after the whole sign-off run on
+a clone of 80768b7 (extracted core, with the complementary Gm1 stacks of the fifth attempt of the row
+thd_100mv). That run gave -48.7, -48.1 and -42.9 dBc at tt, ss_cold and ff_hot, but half of the
+gainsteps samples at ss_cold found no operating point, and the servo's crossover rose (failure note
+vga-gm2-dc-return-withdrawn). The input cascode diode at 14 um stays, and Gm1's stacks now alternate
+NMOS and PMOS elements, which removed the gate pumping at ss_cold.
+
+With the stack back on VFB, the thd bench (150 ms, settled windows, extracted core, `signoff sim
+signoff/pumla.toml thd --corner CORNER` on da48908) gives -41.03, -48.29 and -32.90 dBc at tt, ss_cold and ff_hot.
+At ff_hot the G2N stack's rectified current sets the figure again, as in the decomposition above.
+A DC return for Gm2 that carries only G2N's own swing and keeps a well-conditioned operating point
+is still needed there.
