@@ -65,25 +65,18 @@ XC2N1 G1N VSS cap_cmim w=62.23u l=62.23u
 XC2N2 G1N VSS cap_cmim w=62.23u l=62.23u
 
 * GM1 GATE BIAS
-* The elements take their gate from replicas, so each passes a few pA at zero bias. Off-connected
+* The elements take their gate from the replica, so each passes a few pA at zero bias. Off-connected
 * elements would spread 1000x over the corners and could not carry the input gates' tunnelling
-* current. NMOS elements, gated one replica V_GS above VGB, alternate with PMOS elements gated one
-* replica V_SG below it, as in Gm2's stacks. An all-NMOS stack conducted more on G1P's negative
-* peaks and pumped G1P 10 to 15 mV above G1N at ss_cold, which set the second harmonic there.
-XR1P1 G1P IB_VGA R1P1 VSS sg13_lv_nmos w=0.3u l=150u ; 6 pA
-XR1P2 R1P1 GPV R1P2 VDD sg13_lv_pmos w=0.3u l=150u ; 1.5 pA
+* current. Alternating PMOS elements, as in Gm2's stacks, stopped the gate pumping at ss_cold but
+* left mismatch samples there without an operating point (vga-gm1-complementary-stack-op).
+XR1P1 G1P IB_VGA R1P1 VSS sg13_lv_nmos w=0.3u l=150u ; 6 pA each
+XR1P2 R1P1 IB_VGA R1P2 VSS sg13_lv_nmos w=0.3u l=150u
 XR1P3 R1P2 IB_VGA R1P3 VSS sg13_lv_nmos w=0.3u l=150u
-XR1P4 R1P3 GPV VGB VDD sg13_lv_pmos w=0.3u l=150u
+XR1P4 R1P3 IB_VGA VGB VSS sg13_lv_nmos w=0.3u l=150u
 XR1N1 G1N IB_VGA R1N1 VSS sg13_lv_nmos w=0.3u l=150u
-XR1N2 R1N1 GPV R1N2 VDD sg13_lv_pmos w=0.3u l=150u
+XR1N2 R1N1 IB_VGA R1N2 VSS sg13_lv_nmos w=0.3u l=150u
 XR1N3 R1N2 IB_VGA R1N3 VSS sg13_lv_nmos w=0.3u l=150u
-XR1N4 R1N3 GPV VGB VDD sg13_lv_pmos w=0.3u l=150u
-
-* PMOS replica
-* GPV sits only 0.1 V above VSS at ff_hot. A replica of W/L 1 put it at 45 mV, where its sink left
-* saturation and the channel's operating point at the clamp did not converge.
-XPVR GPV GPV VGB VDD sg13_lv_pmos w=8u l=2u ; W/L 4 at 3 nA
-XMVP GPV NB VSS VSS sg13_lv_nmos w=0.4u l=4u ; 3 nA, a tenth of the NB diode
+XR1N4 R1N3 IB_VGA VGB VSS sg13_lv_nmos w=0.3u l=150u
 XS1P G1P PRE VGB VSS sg13_lv_nmos w=0.3u l=1u ; precharge, VGS well below zero once PRE is low
 XS1N G1N PRE VGB VSS sg13_lv_nmos w=0.3u l=1u
 

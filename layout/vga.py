@@ -143,7 +143,7 @@ r2n = joints("R2N", "G2N", "VFB", 12)
 
 def r1_rows(nets):
     lower = [element("n", 150, "IB_VGA", nets[0], nets[1]), element("n", 150, "IB_VGA", nets[2], nets[3])]
-    upper = [element("p", 150, "GPV", nets[1], nets[2]), element("p", 150, "GPV", nets[3], nets[4])]
+    upper = [element("n", 150, "IB_VGA", nets[1], nets[2]), element("n", 150, "IB_VGA", nets[3], nets[4])]
     return lower, upper
 
 
@@ -165,7 +165,7 @@ r1n_lower, r1n_upper = r1_rows(r1n)
 # ROWS, BOTTOM TO TOP
 # Each slice is a lower row, a bus of horizontal Metal3 tracks, and an upper row.
 slices = [
-    (r1p_lower + r1n_lower, r1p_upper + r1n_upper + [p(8, 2, "GPV", "GPV", "VGB")]),
+    (r1p_lower + r1n_lower, r1p_upper + r1n_upper),
     ([
         n(0.3, 1, "G1P", "PRE", "VGB"), n(0.3, 1, "G1N", "PRE", "VGB"),
         n(0.3, 40, "VGB", "VGB", "NB"), n(0.3, 40, "NC1", "NC1", "NC0"), n(0.3, 30, "VC3", "VC3", "VCM"),
@@ -175,7 +175,7 @@ slices = [
         n(0.3, 1, "G2P", "PRE", "VCM"), n(0.3, 1, "G2N", "PRE", "VFB"),
         n(0.5, 8, "VCP", "IGM", "VSS"), n(0.4, 4, "GCS", "NB", "VSS"), n(0.4, 4, "GPD", "NB", "VSS"),
         n(4, 4, "NB", "NB", "VSS"), n(5, 4, "SRVN", "NB", "VSS"), n(2, 4, "VCP", "NB", "VSS"),
-        n(0.4, 4, "VCM", "NB", "VSS"), n(0.4, 4, "GPV", "NB", "VSS"),
+        n(0.4, 4, "VCM", "NB", "VSS"),
         n(2, 16, "IG", "IG", "IGM"), n(2, 16, "IG", "IG", "IGM"),
         n(4, 8, "IGM", "IGM", "VSS"), n(4, 8, "IGM", "IGM", "VSS"),
         n(0.8, 8, "SRVN", "IGM", "VSS"), n(10, 2, "IB_VGA", "IB_VGA", "VGB", fingers=2),
