@@ -48,12 +48,12 @@ as well (see Open items). In the channel power-up transient the servo brings VOU
 
 IB_VGA runs through a replica NMOS (W/L 5) and then through a two-diode stack whose top is the gate
 bias VGB. The port node IB_VGA therefore sits one replica V_GS above VGB. Each Gm1 gate returns to
-VGB through four long elements (0.3/150 um) that alternate NMOS, gated from IB_VGA, and PMOS,
-gated from GPV, the gate of a PMOS replica (W/L 4 at 3 nA) whose source is VGB. The zero-bias
-conductance is therefore set by the W/L ratio to the replicas instead of by leakage, and a swing at
-the gate turns one kind of element on in each direction, so the stack does not pump the gate off
-its DC (failure note vga-gm1-gate-pumping-ss-cold). GPV sits 76 mV above VSS at ff_hot. NMOS
-precharge switches driven by PRE tie each Gm1 gate to VGB; with PRE low their V_GS is about -0.4 V.
+VGB through four long NMOS elements (0.3/150 um) whose gate is IB_VGA, so the zero-bias conductance
+is set by the W/L ratio to the replica instead of by leakage. NMOS precharge switches driven by PRE
+tie each Gm1 gate to VGB; with PRE low their V_GS is about -0.4 V. Under a large tone the all-NMOS
+stack on G1P conducts more on the negative peaks and pumps G1P above G1N, 10 to 15 mV at ss_cold
+(failure note vga-gm1-gate-pumping-ss-cold). Complementary stacks stopped that but left mismatch
+samples at ss_cold without an operating point (vga-gm1-complementary-stack-op).
 
 Gm2's gates return to VCM (G2P) and to VFB, that is VOUT (G2N), so at DC Gm2 sees VOUT - VCM with
 its whole transconductance, about five times its attenuated value at audio, and it holds VOUT's DC
@@ -237,9 +237,5 @@ by about 1.4 mV/ms, so it would reach 40 mV near 150 ms if the trend holds. That
   first cut). The controller's output device keeps 0.27 V of V_SD there, and the clamp current moved
   by 0.7 % (attempt record of gain_step_18db). With the lifted VGB the IB_VGA port sits at 0.71 V at
   the clamp at ss_cold, VDD - 0.37 V, within the VDD - 0.35 V that the bias block allows by 20 mV.
-- The input gates carry their tunnelling current through the stacks, whose PMOS elements pass only
-  1.5 pA at zero bias, so G1P and G1N sit 23 to 31 mV below VGB at the clamp (ff_hot and ss_cold,
-  schematic operating point). Both sides drop alike nominally. The drop's mismatch has not been
-  simulated beyond the output_offset row.
 - The block benches still carry the 10 MOhm and 1 TH aid from VOUT to VCM. Now that Gm2 holds the
   DC, they should lose it.

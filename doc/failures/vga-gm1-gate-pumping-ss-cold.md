@@ -10,4 +10,4 @@ Tried and not kept:
 
 On e3d9d25 with the same change the offset is 9.8 mV and the settled figure -38.9 dBc (second harmonic -40.7 dBc).
 
-Fix: the Gm1 stacks alternate NMOS and PMOS elements, with a PMOS replica of W/L 4 at 3 nA one V_SG below VGB, so a swing turns one kind of element on in each direction. The settled figure at ss_cold went from -40.16 to -47.76 dBc (thd bench with a 150 ms record, schematic core).
+Tried: Gm1 stacks that alternate NMOS and PMOS elements, with a PMOS replica of W/L 4 at 3 nA one V_SG below VGB. The settled figure at ss_cold went from -40.16 to -47.76 dBc (thd bench with a 150 ms record, schematic core), but mismatch samples at ss_cold lost their operating point, so the change was withdrawn (vga-gm1-complementary-stack-op). The pumping stays open.
