@@ -45,3 +45,10 @@ post fails when the fundamental moves by more than 0.1 dB between the last two w
 The row is met at every corner on the schematic with the fifth attempt. ff_hot stays short of the
 -46 dBc stretch row. There the next contributors named by the decomposition are the ripple on I_G
 from the rectifier's gate pumping and the ripple on the servo's low-pass node into G4.
+
+Both the fourth and the fifth attempt were withdrawn after the whole sign-off run on a clone of
+80768b7 (extracted core, -48.7, -48.1 and -42.9 dBc at tt, ss_cold and ff_hot with both in place),
+because each left mismatch samples of the gainsteps bench at ss_cold without an operating point
+(failure notes vga-gm2-dc-return-withdrawn and vga-gm1-complementary-stack-op). What stays is the
+14 um input cascode diode of the fourth attempt and the settled thd bench. The row stays pending at
+ff_hot with the figure of the closing run in the README.
