@@ -181,3 +181,33 @@ The plan was reviewed before design by passes that saw only the specification an
      - Mismatch rows on short benches; CI within 30 min.
      - CI wall time in its log
      - the whole channel run took 20.6 min and the core's 1.9 min on a clean export of 4db1b7d (doc/cpu_time.md); ``make check`` runs the two side by side; the CI wall time of the closing run is in the closing note
+   * - R1
+     - THD at 100 mVpk was -33.1 dBc at ff_hot and -39.7 dBc at ss_cold (extracted core), all second harmonic at ff_hot, while the core alone gave -41.6 dBc.
+     - high
+     - Decompose from the core alone, one difference of the channel at a time, then change the dominant network. The decomposition found Gm2's feedback-side gate stack (it carries 0.8 of the output swing), the input pair's V_DS at ff_hot and, at ss_cold, the pumping of Gm1's all-NMOS gate stack. The input cascode diode was halved. Gm2's stack returned to the servo's low-pass node and complementary Gm1 stacks met the row at every corner, but both were withdrawn because mismatch samples at ss_cold then had no operating point.
+     - thd at three corners (150 ms, settled windows); thd_core to thd_channel benches; doc/thd-decomposition.md
+     - pending at ff_hot; figures of the closing run in the README; failure notes vga-gm2-stack-full-swing, vga-gm2-dc-return-withdrawn, vga-gm1-complementary-stack-op, thd-bench-unsettled
+   * - R2
+     - Input noise 35.5, 32.5 and 47.4 uVrms against 30; networks that carry no signal gave more than half of the output noise power.
+     - high
+     - The stacks' noise is thermal noise of an RC line, set by the node capacitance, not shot noise of the gate current. Three times Gm1's attenuator capacitance at the same A1, larger mirrors and degeneration for flicker, degenerated G4 mirrors.
+     - input_noise at three corners; noise_split bench and doc/noise-split.md
+     - met: 23.9, 25.4 and 26.8 uVrms (noise_split, extracted core, commit of the complementary stacks since withdrawn; the closing run's figures are in the README). The budget of a third is met at tt and ss_cold, not at ff_hot (38.8 %)
+   * - R3
+     - Output change 12.89 dB at ff_hot from the rectifier's idle current.
+     - high
+     - Taken up with the rectifier's second cut.
+     - output_change and law_error at three corners
+     - open, pending
+   * - R4
+     - gain_step_18db 16.92 dB at ff_hot at 3 sigma; the tails copied I_G 6.3 % high in the 1x state.
+     - high
+     - The IG replica and the tail cascodes at a quarter of a diode's W/L, so the replica saturates at 1x at ff_hot; VGB lifted 40 to 75 mV. Denser IG diodes and tails, as first proposed, gave the same step but more noise.
+     - gain_step rows, 30 samples at three corners
+     - fixed at ff_hot (17.15 to 17.77 dB at 3 sigma at d941a03, extracted); at ss_cold two of 30 samples find no operating point (attempt record of gain_step_18db)
+   * - R5
+     - The README claimed no margin for the VGA loop at forced 1x at ss_cold, where the run printed 88.9 deg.
+     - low
+     - Every figure from the run that it names.
+     - README table
+     - fixed: the README table comes from the closing run
