@@ -211,3 +211,70 @@ The plan was reviewed before design by passes that saw only the specification an
      - Every figure from the run that it names.
      - README table
      - fixed: the README table comes from the closing run
+
+The second cut of the VGA and servo changed the plan (doc/plan-changes.md), so a reviewer who had no part in it read the changed plan with the specification and worked cases through it with its own decks. Its findings P1 to P9 follow. Two of the reviewed changes, Gm2's DC return through the servo's low-pass node and the complementary Gm1 stacks, were withdrawn afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - P1
+     - The law bench read 30 ms records; at ss_cold the 100 mVpk output was still rising (54.8 against 76 mVpk settled) and output_change read 7.88 dB.
+     - high
+     - Settled windows with a drift check.
+     - law rows at three corners
+     - fixed: the law bench is one rising staircase read in settled windows; 10.36 dB and 0.25 dB law error at ss_cold (development copy of the bench, extracted core)
+   * - P2
+     - The dr bench's windows opened 5 ms after each step, and at ff_hot the output moved 0.25 dB inside one.
+     - medium
+     - 30 ms a level.
+     - dynamic_range stretch row
+     - fixed: levels 30 ms apart
+   * - P3
+     - Gm2's DC return through the servo's low-pass node raised the servo's crossover 1.6 to 14 times and put the channel's low corner at 118 Hz at the clamp at ff_hot.
+     - medium
+     - Rebudget the servo with Gm2 inside its loop.
+     - servo_margin row
+     - withdrawn with the DC return
+   * - P4
+     - The same return doubled VOUT's offset at forced 1x at ff_hot (-22.6 against -10.1 mV), because G2N's gate current flowed through 4 GOhm.
+     - medium
+     - Offset with mismatch at ff_hot.
+     - output_offset row
+     - withdrawn with the DC return
+   * - P5
+     - The offset bench at ss_cold at forced 8x has no DC solution, in the first cut as well.
+     - medium
+     - A post that fails on the transient fallback.
+     - output_offset row (tt only)
+     - open; the same operating-point failures appear in two of 30 gainsteps samples at ss_cold (attempt record of gain_step_18db)
+   * - P6
+     - The netlists hold about 152 pF of MIM against the plan's 100 pF, and five capacitors outside the VGA exceed the kit's 5625 um2 per device.
+     - medium
+     - Split them into units when their blocks are drawn, and carry the area in the plan.
+     - DRC of each drawn block
+     - open: only the VGA is drawn, and its capacitors are split
+   * - P7
+     - With complementary Gm1 stacks the gates sat 23 to 31 mV below VGB at the clamp, because the PMOS elements pass only 1.5 pA.
+     - low
+     - Note the common mode.
+     - gainsteps operating points
+     - withdrawn with the complementary stacks
+   * - P8
+     - The clamp at ff_hot is 49.6 units of I_G against 59.3 at tt, so the clamp gain there is 31.0 against 33.2 dB.
+     - low
+     - Print the clamp current in units.
+     - law rows at ff_hot
+     - open, with the controller's clamp and output_change
+   * - P9
+     - The row proposed for the DC return measured a DC ratio of Gm2 to G4, not a margin.
+     - low
+     - Gate on servo_margin, which opens both paths.
+     - servo_margin row
+     - withdrawn with the DC return
