@@ -1,0 +1,18 @@
+# Gain-step samples at ss_cold without an operating point
+
+In the forced states at ss_cold, two of the 30 mismatch samples of the gainsteps bench fail dynamic
+gmin, true gmin and source stepping, and ngspice falls back to its 10 us transient operating point.
+The 18 dB step of such a sample reads anything from 2 to 50 dB, so the 3-sigma figure of every
+gain-step row fails at ss_cold.
+
+This is not new with the second cut. `signoff sim signoff/pumla.toml gainsteps --corner ss_cold
+--samples 30 --schematic` gives two such samples for the cells of 6bf7384 (the first cut, whose
+extracted core converged in all 30 in the CI run), two for 01e4651 (the tail replica only), two for
+the present cells, and about half of them with Gm2's DC return through the servo's low-pass node or
+with complementary Gm1 stacks. Which samples fail moves with edits that do not touch the DC
+equations, as in the failure note channel-operating-point. A `.nodeset`, itl1 = 1000,
+abstol = 1e-14, 100 gmin steps and a 500 ms transient operating point (optran, which stopped with
+"timestep too small") did not make a failing sample converge.
+
+Open: the row stays pending with this reason, as a figure from a fallback point is not met. The
+peak detector's preset (pending item peak-detector-precharge) met the same failure.
