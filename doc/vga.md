@@ -222,9 +222,10 @@ by about 1.4 mV/ms, so it would reach 40 mV near 150 ms if the trend holds. That
 
 ## Open items
 
-- Channel figures with the extracted core (signoff run at 4db1b7d) are in the README. Input noise
-  is 35.5, 32.5 and 47.4 uVrms at tt, ss_cold and ff_hot, and the channel's THD at 100 mVpk misses
-  at ss_cold and ff_hot (doc/attempts).
+- Channel figures with the extracted core are in the README, from the closing run of the second
+  cut. The channel's THD at 100 mVpk misses at ff_hot, where Gm2's feedback-side gate stack rectifies
+  the output (doc/thd-decomposition.md), and two gain-step samples at ss_cold find no operating point
+  (channel-gainsteps-ss-cold-op).
 - Gain law, first cut (vga_gain, not run again): 8x was 0.36 dB short at tt and 1.25 dB short at
   ff_hot, and the clamp 2.2 dB short at tt. Causes are the output conductance of Gm1, the doublet's
   moderate inversion at the clamp, and at ff_hot the IG diodes running near the leakage floor at 1x.
