@@ -92,46 +92,46 @@ The figures come from three runs. Only a run whose last line is SIGNOFF PASS is 
 
 | run | command | sources | last line |
 |---|---|---|---|
-| channel | the whole `signoff run signoff/pumla.toml`, run by `.ci/run` | clean clone of commit 24e16e9 | SIGNOFF OPEN |
-| core | the whole `signoff run signoff/vga.toml`, run by `.ci/run` | clean clone of commit 24e16e9 | SIGNOFF PASS |
+| channel | the whole `signoff run signoff/pumla.toml`, run by `.ci/run` | clean clone of commit 0cae42d | SIGNOFF OPEN |
+| core | the whole `signoff run signoff/vga.toml`, run by `.ci/run` | clean clone of commit 0cae42d | SIGNOFF PASS |
 | model | `make model-records` (the model bench at each corner, then the long model records) | commit 0413abb | single benches, not a sign-off |
 
-The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). Every operating point of that run converged, and none came from ngspice's transient fallback. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
+The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). At ss_cold two of the 30 gain-step samples found no operating point in the forced states and read ngspice's transient fallback; every other operating point converged. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
 
 | row | run | view | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| law_exponent_typ | channel | extracted core | 0.22 to 0.28 at tt | 0.253 | 0.234 | 0.317 | met (judged at tt only) |
-| law_error | channel | extracted core | at most 1 dB | 0.19 | 0.73 | 0.51 | met |
-| output_change | channel | extracted core | 8 to 12 dB | 10.22 | 9.08 | 12.89 | not met at ff_hot |
-| step_ratio_spread | channel | extracted core | at most 1 dB | 0.066 | 0.043 | 0.213 | met |
-| step_dip | channel | extracted core | at most 1 dB | 0.033 | 0.014 | 0.352 | met |
-| attack_time_constant | channel | extracted core | 1 to 5 ms | 3.71 | 4.22 | 2.84 | met |
-| thd_100mv | channel | extracted core | at most -40 dBc | -40.86 | -39.70 | -33.07 | not met at ss_cold and ff_hot |
-| input_noise | channel | extracted core | at most 30 uVrms | 35.5 | 32.5 | 47.4 | not met at any corner |
-| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.59 to 6.27 | 5.61 to 6.40 | 5.25 to 5.82 | met |
-| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.67 to 12.14 | 11.74 to 12.28 | 11.10 to 11.51 | met |
-| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.59 to 18.11 | 17.67 to 18.28 | 16.92 to 17.32 | not met at ff_hot |
-| supply_current | channel | extracted core | at most 12 uA at tt | 5.41 uA | | | met |
-| vga_feedback_margin | channel | extracted core | at least 60 deg | 101.5, 88.7 | 118.5, 88.9 | 93.3, 89.0 | met |
+| law_exponent_typ | channel | extracted core | 0.22 to 0.28 at tt | 0.255 | 0.254 | 0.313 | met (judged at tt only) |
+| law_error | channel | extracted core | at most 1 dB | 0.19 | 0.25 | 0.52 | met |
+| output_change | channel | extracted core | 8 to 12 dB | 10.28 | 10.29 | 12.68 | not met at ff_hot |
+| step_ratio_spread | channel | extracted core | at most 1 dB | 0.057 | 0.102 | 0.145 | met |
+| step_dip | channel | extracted core | at most 1 dB | 0.025 | 0.020 | 0.373 | met |
+| attack_time_constant | channel | extracted core | 1 to 5 ms | 3.71 | 4.22 | 2.87 | met |
+| thd_100mv | channel | extracted core | at most -40 dBc | -43.05 | -38.87 | -32.42 | not met at ss_cold and ff_hot |
+| input_noise | channel | extracted core | at most 30 uVrms | 24.2 | 25.8 | 27.7 | met |
+| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.71 to 6.23 | fallback points | 5.60 to 6.06 | not met at ss_cold |
+| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.65 to 12.25 | fallback points | 11.44 to 11.99 | not met at ss_cold |
+| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.54 to 18.29 | fallback points | 17.28 to 17.92 | not met at ss_cold |
+| supply_current | channel | extracted core | at most 12 uA at tt | 5.43 uA | | | met |
+| vga_feedback_margin | channel | extracted core | at least 60 deg | 100.6, 88.5 | 117.0, 88.7 | 92.7, 88.7 | met |
 | controller_feedback_margin | channel | schematic | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
-| servo_margin | channel | extracted core | at least 60 deg | 130.1, 150.4 | 133.0, 157.9 | 126.8, 143.1 | met |
+| servo_margin | channel | extracted core | at least 60 deg | 132.3, 151.5 | 133.2, 158.5 | 130.5, 141.7 | met |
 | reference_startup | channel | schematic | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
 | release_time (project row) | channel | schematic | 50 to 200 ms | 110.4 | 142.9 | 68.5 | met |
-| output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -12.1 to 5.0 mV | | | met |
-| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -40.86 | -39.70 | -33.07 | not met at any corner |
-| dynamic_range | channel | extracted core | at least 70 dB (stretch) | 66.2 dB | not measured | not measured | not met at tt |
-| vga_thd_100mv, core alone | core | extracted | at most -40 dBc | -46.3 | -40.4 | -41.6 | met |
+| output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -14.0 to 7.8 mV | | | met |
+| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -43.05 | -38.87 | -32.42 | not met at any corner |
+| dynamic_range | channel | extracted core | at least 70 dB (stretch) | not measured | not measured | not measured | see below |
+| vga_thd_100mv, core alone | core | extracted | at most -40 dBc | -48.8 | -45.3 | -44.2 | met |
 
 - The 3-sigma ranges are the sample mean plus and minus three standard deviations of 30 mismatch samples.
 - VGA and servo margins are given at the clamp and at forced 1x. Controller margins are given at iED of 0.4, 1 and 3 times IEDRef.
-- Stretch rows gate nothing. The dynamic range was not measured at ss_cold and ff_hot because there the THD at the smallest input of its bench is already above -40 dBc.
+- Stretch rows gate nothing. The dynamic-range bench gave no figure, because its 400 mVpk window still moved by 0.12 to 0.19 dB. Its 100 and 200 mVpk windows put the largest input within -40 dBc near 112 mVpk at tt (about 70 dB over the input noise), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot.
+- At ss_cold two of the 30 gain-step samples read 31 and 48 dB from ngspice's transient fallback, because their forced states found no operating point. A figure from a fallback point is not a measurement.
 
-The rows that are not met stay open with their reasons and recorded attempts (three for thd_100mv and input_noise, six for output_change and gain_step_18db):
+The rows that are not met stay open with their reasons and recorded attempts:
 
 - output_change. At ff_hot the rectifier's idle current rises, and the detector reads it as level. The gain at the smallest inputs is then held down.
-- thd_100mv. The distortion is mostly second harmonic. Under the tone at ff_hot, Gm2's feedback stack and the servo's stack rectify the output.
-- input_noise. The noise is set by Gm1's mirrors and gate-bias stacks.
-- gain_step_18db. At ff_hot the VGA's tail mirror copies I_G high in the 1x state, where the replicas of the IG diodes leave saturation. The forced mirror's own steps are not the cause.
+- thd_100mv. At ff_hot Gm2's feedback-side gate stack carries most of the output swing and rectifies it. At ss_cold Gm1's gate stack pumps one input gate off centre under the tone.
+- gain_step_6db, 12db and 18db at ss_cold, for the operating points above. At tt and ff_hot they are met.
 
 The sequencer rows come from the same channel run.
 
@@ -139,18 +139,18 @@ The sequencer rows come from the same channel run.
 |---|---|---|---|---|---|
 | sequencer_bench | channel | RTL driving the real-number model, Icarus | 0 failures | 0 | met |
 | sequencer_reset | channel | RTL, Icarus | 0 unknown outputs | 0 | met |
-| sequence_in_circuit | channel | RTL in d_cosim driving the transistor channel, extracted core | at most 1 dB | 0.23, 0.06 and 0.97 dB at tt, ss_cold and ff_hot | met, with 0.03 dB to spare at ff_hot, where the 18 dB step reads 17.09 dB for the cause of gain_step_18db |
+| sequence_in_circuit | channel | RTL in d_cosim driving the transistor channel, extracted core | at most 1 dB | 0.19, 0.07 and 0.51 dB at tt, ss_cold and ff_hot | met |
 | sequencer_route | channel | routed layout | 0 violations | 0 | met |
 | sequencer_setup_slack | channel | routed layout, 5 % derate | at least 0 ns | 77.15 ns at the slow corner | met |
 | sequencer_hold_slack | channel | routed layout, 5 % derate | at least 0 ns | 0.133 ns at the fast corner | met |
 
 ## Model agreement
 
-The real-number model (`model/pumla_model.sv`) takes its parameters from block simulations at each corner and runs the law bench's records beside the transistor channel. Its settled levels agree within 1 dB at 2, 10 and 50 mVpk (model bench in the channel run at 24e16e9, transistors with the extracted core; the parameters below are from `make model-records` at 0413abb, with the same cells and the same figures).
+The real-number model (`model/pumla_model.sv`) takes its parameters from block simulations at each corner and runs the law bench's records beside the transistor channel. Its settled levels agree within 1 dB at 2, 10 and 50 mVpk (model bench in the channel run at 0cae42d, transistors with the extracted core of the second cut). The parameters in the second table are from `make model-records` at 0413abb, on the first cut's cells. The model bench in the run at 0cae42d gave the same alpha and release time (3.014, 3.006 and 2.960; 188.8, 241.2 and 140.2 ms), and `make model-records` was not run again for the VGA's second cut.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| model_agreement | at most 1 dB | 0.27 | 0.22 | 0.37 | met |
+| model_agreement | at most 1 dB | 0.25 | 0.12 | 0.37 | met |
 
 | model parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -161,7 +161,7 @@ The real-number model (`model/pumla_model.sv`) takes its parameters from block s
 | controller lag tau_t, ms | 0.147 | 0.238 | 0.097 |
 | VGA gain per unit of I_G at one unit | 0.970 | 0.976 | 0.950 |
 
-The model is meant for system simulation of long records. At 100 mVpk at ss_cold it gives 1.4 dB more output than the transistors, because it has no large-signal compression in the VGA. The engineering note on the model gives every parameter and the long records.
+The model is meant for system simulation of long records. At 100 mVpk at ss_cold it gave 1.4 dB more output than the first cut's transistors, because it has no large-signal compression in the VGA. The engineering note on the model gives every parameter and the long records.
 
 ## Plots
 
