@@ -32,3 +32,7 @@ The channel power-up deck (`signoff sim signoff/pumla.toml channel_startup --cor
 The `.ci/run` on a clean clone of 24e16e9 took 31.8 min, over the 30 min allowed. Its spec rows took 1608 s and its fault runs 294 s, almost all of it the law bench rerun on the controller's attenuator slip, because fault runs start only after the spec rows. The three sequence runs (529 to 594 s each) started last, 987 to 1027 s into the run, and set its end. The bench runs summed to 199 CPU min, 24.9 min on 8 cores if packed perfectly. The attenuator slip is now caught by the controller_alpha row on the 3 s ctl_alpha bench, and its fault run took 12 s in the next `.ci/run`, on a clean clone of 3a53718. That run still took 31.1 min (spec rows 1846 s, 222 CPU min), because signoff starts the benches in the order of the rows in the locked limits, not in the order of the configuration. The gain-step samples (77 CPU min) fill the cores until about 1080 s, and the three sequence runs start then and set the end.
 
 The sequence bench's solver grid now starts at 20 ms, when RST_N rises, instead of at 0 (failure note sequence-grid). As single runs on a scratch copy this took the bench from about 600 s to 508, 463 and 485 s at tt, ss_cold and ff_hot, with the same figures. The `.ci/run` on a clean clone of 778e636 then took 24.7 min (spec rows 1468 s, fault runs 10 s, empty HOME, 8 cores), with the same figures as at 24e16e9 and controller_alpha met at every corner.
+
+In the second cut of the VGA and servo the thd bench records to 150 ms and the dr bench to 180 ms, and
+the law bench is one 210 ms staircase. The whole `signoff run signoff/pumla.toml` on a clone of
+c17066a took 25.1 min of wall time and 191 CPU min on 8 cores, with no other runs on the machine.

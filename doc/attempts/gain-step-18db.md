@@ -146,3 +146,9 @@ within 0.01 dB for every seed, and a spread of 17.52 to 18.05 dB in both. The ex
 its devices in a new order, so every seed draws new values, and 30 samples estimate sigma only to
 about 13 %. The tails' copy varies by less than 0.12 dB between 1x and 8x in those samples, so most
 of the spread lies in Gm1's output current per unit of tail current.
+
+In the whole sign-off run of the second cut (clone of c17066a, extracted core) the row reads 17.54 to
+18.29 dB at tt and 17.28 to 17.92 dB at ff_hot at 3 sigma, both met. At ss_cold two of the 30 samples
+(12 and 23) find no operating point in the forced states and read 31 and 48 dB from the transient
+fallback, so the row stands pending there (failure note channel-gainsteps-ss-cold-op). The first
+cut's cells show two such samples at ss_cold on the schematic as well.
