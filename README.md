@@ -27,7 +27,7 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one a file. The ch
 
 ## Results
 
-Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff/vga.toml` that `.ci/run` made on a clean clone of commit 0cae42d (2026-12-24, empty HOME, 8 cores). The same channel run on a clone of c17066a, whose circuits and benches are those of 0cae42d, gave the same figures. The channel rows simulate the extracted VGA core with every other block from its schematic ("extracted core" below). The vga row simulates the extracted core alone.
+Figures from the whole `signoff run signoff/pumla.toml` and `signoff run signoff/vga.toml` that `.ci/run` made on a clean clone of commit 0cae42d (2026-12-24, empty HOME, 8 cores, exit 0, CI wall time 1731 s for both side by side). The same channel run on a clone of c17066a, whose circuits and benches are those of 0cae42d, gave the same figures. The channel rows simulate the extracted VGA core with every other block from its schematic ("extracted core" below). The vga row simulates the extracted core alone.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|

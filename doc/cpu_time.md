@@ -36,3 +36,6 @@ The sequence bench's solver grid now starts at 20 ms, when RST_N rises, instead 
 In the second cut of the VGA and servo the thd bench records to 150 ms and the dr bench to 180 ms, and
 the law bench is one 210 ms staircase. The whole `signoff run signoff/pumla.toml` on a clone of
 c17066a took 25.1 min of wall time and 191 CPU min on 8 cores, with no other runs on the machine.
+The `.ci/run` on a clean clone of 0cae42d (empty HOME, 8 cores) exited 0 in 1731 s, 28.9 min, with
+the same figures as that run. It is within the 30 minutes with little to spare, and the thd, dr and
+law benches' longer records are most of the rise.
