@@ -42,22 +42,39 @@ def settled_amplitude(path, cycles):
     return tone.settled_amplitude(*load(path), TONE_HZ, cycles)
 
 
-def settled_thd(path, cycles):
-    time, value = load(path)
-    return tone.thd_dbc(time, value, TONE_HZ, time[-1] - cycles / TONE_HZ, cycles)
-
-
 LAW_SEGMENTS = "1:0.06,2:0.085,5:0.11,10:0.135,20:0.16,50:0.185,100:0.21"
+
+
+def check_settled(time, value, end, cycles, settle_db):
+    """Fail unless the fundamental of the `cycles` cycles before `end` is within `settle_db` of the `cycles` before them."""
+    before = tone.amplitude(time, value, TONE_HZ, end - 2 * cycles / TONE_HZ, cycles)
+    last = tone.amplitude(time, value, TONE_HZ, end - cycles / TONE_HZ, cycles)
+    drift = 20 * math.log10(last / before)
+    if abs(drift) > settle_db:
+        raise MeasureError(f"output moved {drift:.3f} dB in the {2 * cycles} cycles before {end:g} s")
+    return drift
+
+
+def segment_levels(time, value, segments, cycles, settle_db):
+    """Amplitude and THD of each level of a staircase record, as {input mVpk: (Vpk, dBc)}.
+
+    `segments` lists input mVpk and the end of its window in s ("100:0.12,200:0.15"). Each level is read
+    over the `cycles` cycles before its end, whose two halves must agree within `settle_db`.
+    """
+    found = {}
+    for segment in segments.split(","):
+        level, end = (float(part) for part in segment.split(":"))
+        check_settled(time, value, end, cycles // 2, settle_db)
+        start = end - cycles / TONE_HZ
+        found[level] = (tone.amplitude(time, value, TONE_HZ, start, cycles),
+                        tone.thd_dbc(time, value, TONE_HZ, start, cycles))
+    return found
 
 
 def law_outputs(folder, file="law.txt", segments=LAW_SEGMENTS, cycles=10, settle_db=0.1):
     """Settled output of each level of the law bench's staircase, as {input mVpk: output Vpk}."""
-    time, value = load(folder / file)
-    outputs = {}
-    for segment in segments.split(","):
-        level, end = (float(part) for part in segment.split(":"))
-        outputs[level], _ = segment_figures(time, value, end, cycles, settle_db)
-    return outputs
+    found = segment_levels(*load(folder / file), segments, cycles, settle_db)
+    return {level: amplitude for level, (amplitude, _) in found.items()}
 
 
 def report_law(arguments):
@@ -97,16 +114,11 @@ def report_step(arguments):
 
 
 def report_thd(arguments):
-    path = run_folder(arguments) / arguments.file
-    time, value = load(path)
-    last = tone.settled_amplitude(time, value, TONE_HZ, arguments.cycles)
-    before = tone.amplitude(time, value, TONE_HZ, time[-1] - 2 * arguments.cycles / TONE_HZ, arguments.cycles)
-    drift = 20 * math.log10(last / before)
-    if abs(drift) > arguments.settle_db:
-        raise MeasureError(f"output moved {drift:.3f} dB between the last two windows of {arguments.cycles} cycles")
-    print(f"vout_mvpk = {1e3 * last:.4f}")
+    time, value = load(run_folder(arguments) / arguments.file)
+    drift = check_settled(time, value, time[-1], arguments.cycles, arguments.settle_db)
+    print(f"vout_mvpk = {1e3 * tone.settled_amplitude(time, value, TONE_HZ, arguments.cycles):.4f}")
     print(f"drift_db = {drift:.4f}")
-    print(f"thd_dbc = {settled_thd(path, arguments.cycles):.3f}")
+    print(f"thd_dbc = {tone.thd_dbc(time, value, TONE_HZ, time[-1] - arguments.cycles / TONE_HZ, arguments.cycles):.3f}")
 
 
 def report_settle(arguments):
@@ -116,28 +128,14 @@ def report_settle(arguments):
     print(f"{arguments.name} = {1e3 * (settle - arguments.start):.3f}")
 
 
-def segment_figures(time, value, end, cycles, settle_db):
-    """Amplitude and THD of the `cycles` cycles before `end`, after checking that the output has settled."""
-    start = end - cycles / TONE_HZ
-    half = cycles // 2
-    first = tone.amplitude(time, value, TONE_HZ, start, half)
-    second = tone.amplitude(time, value, TONE_HZ, start + half / TONE_HZ, half)
-    drift = 20 * math.log10(second / first)
-    if abs(drift) > settle_db:
-        raise MeasureError(f"output moved {drift:.3f} dB within the window ending at {end:g} s")
-    return tone.amplitude(time, value, TONE_HZ, start, cycles), tone.thd_dbc(time, value, TONE_HZ, start, cycles)
-
-
 def report_dr(arguments):
     folder = run_folder(arguments)
     noise = load_scalar(folder / "dr_noise.txt")
     if noise <= 0:
         raise MeasureError("the integrated noise in dr_noise.txt is not positive")
-    time, value = load(folder / arguments.file)
+    found = segment_levels(*load(folder / arguments.file), arguments.segments, arguments.cycles, arguments.settle_db)
     inputs, thds = [], []
-    for segment in arguments.segments.split(","):
-        level, end = (float(part) for part in segment.split(":"))
-        _, thd = segment_figures(time, value, end, arguments.cycles, arguments.settle_db)
+    for level, (_, thd) in found.items():
         inputs.append(1e-3 * level)
         thds.append(thd)
         print(f"thd_{level:g}mv_dbc = {thd:.3f}")

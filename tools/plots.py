@@ -84,13 +84,9 @@ def plot_steps():
 def plot_thd():
     figure, axes = plt.subplots(figsize=(5.2, 3.6))
     for corner in CORNERS:
-        time, value = load(BUILD / f"plots/law_{corner}" / "law.txt")
-        inputs, thds = [], []
-        for segment in post.LAW_SEGMENTS.split(","):
-            level, end = (float(part) for part in segment.split(":"))
-            inputs.append(1e-3 * level)
-            thds.append(post.segment_figures(time, value, end, 10, 0.1)[1])
-        inputs = np.array(inputs)
+        found = post.segment_levels(*load(BUILD / f"plots/law_{corner}" / "law.txt"), post.LAW_SEGMENTS, 10, 0.1)
+        inputs = np.array([1e-3 * level for level in found])
+        thds = [thd for _, thd in found.values()]
         axes.semilogx(1e3 * inputs, thds, "o-", color=COLOURS[corner], label=corner)
         print(f"thd {corner}: " + ", ".join(f"{1e3 * level:g} mVpk {thd:.1f} dBc" for level, thd in zip(inputs, thds)))
     axes.axhline(-40, color="grey", linewidth=0.8, linestyle=":")
