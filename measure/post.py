@@ -16,6 +16,8 @@ from measure import law, tone
 from measure.waveform import MeasureError, load, load_scalar
 
 TONE_HZ = 1000.0
+# The envelope this long after a +10 dB step shows a slow tail that the loop transmission does not have.
+TAIL_DELAY = 0.004
 
 
 def run_folder(arguments):
@@ -101,16 +103,20 @@ def report_step(arguments):
     files = levels(run_folder(arguments), "step")
     if arguments.expect and len(files) != arguments.expect:
         raise MeasureError(f"{len(files)} step records, expected {arguments.expect}")
-    ratios, dips = [], []
+    ratios, dips, tails = [], [], []
     for level, path in files.items():
         time, value = load(path)
         ratio, dip = tone.step_response(time, value, TONE_HZ, arguments.step_time)
+        tail = tone.envelope_after(time, value, TONE_HZ, arguments.step_time, TAIL_DELAY)
         print(f"ratio_{level:g}mv_db = {ratio:.4f}")
         print(f"dip_{level:g}mv_db = {dip:.4f}")
+        print(f"tail_{level:g}mv_db = {tail:.4f}")
         ratios.append(ratio)
         dips.append(dip)
+        tails.append(tail)
     print(f"ratio_spread_db = {max(ratios) - min(ratios):.4f}")
     print(f"dip_db = {max(dips):.4f}")
+    print(f"tail_db = {max(tails, key=abs):.4f}")
 
 
 def report_thd(arguments):
@@ -126,6 +132,16 @@ def report_settle(arguments):
     starts, amplitudes = tone.envelope(time, value, TONE_HZ, start=arguments.start)
     settle = tone.settling_time(starts, amplitudes, arguments.band_db, arguments.cycles)
     print(f"{arguments.name} = {1e3 * (settle - arguments.start):.3f}")
+
+
+def report_recovery(arguments):
+    time, value = load(run_folder(arguments) / arguments.file)
+    drift = check_settled(time, value, time[-1], arguments.cycles, arguments.settle_db)
+    starts, amplitudes = tone.envelope(time, value, TONE_HZ, start=arguments.start)
+    settle = tone.settling_time(starts, amplitudes, arguments.band_db, arguments.cycles)
+    print(f"settled_mvpk = {1e3 * amplitudes[-arguments.cycles:].mean():.4f}")
+    print(f"drift_db = {drift:.4f}")
+    print(f"recovery_ms = {1e3 * (settle - arguments.start):.3f}")
 
 
 def report_dr(arguments):
@@ -200,6 +216,13 @@ def main(argv=None):
     settle_parser.add_argument("--name", default="channel_settle_ms", help="figure name to print")
     settle_parser.add_argument("--cycles", type=int, default=10, help="cycles that make the end level")
     settle_parser.set_defaults(action=report_settle)
+    recovery_parser = commands.add_parser("recovery", help="time from a tone's start until its envelope stays within a band of its settled level")
+    recovery_parser.add_argument("--file", default="overload.txt")
+    recovery_parser.add_argument("--start", type=float, required=True, help="time the tone starts")
+    recovery_parser.add_argument("--band-db", type=float, default=1.0)
+    recovery_parser.add_argument("--cycles", type=int, default=10, help="cycles that make the settled level")
+    recovery_parser.add_argument("--settle-db", type=float, default=0.1, help="largest change of the level between the last two windows")
+    recovery_parser.set_defaults(action=report_recovery)
     dr_parser = commands.add_parser("dr", help="dynamic range from one record of rising levels and dr_noise.txt")
     dr_parser.add_argument("--file", default="dr.txt")
     dr_parser.add_argument("--segments", required=True, help="input mVpk and the end of its window in s, e.g. 100:0.12,200:0.135")

@@ -78,6 +78,18 @@ def step_response(time, value, frequency, step_time, settle_cycles=10):
     return float(ratio), float(dip)
 
 
+def envelope_after(time, value, frequency, step_time, delay, settle_cycles=10):
+    """Envelope of the cycle that starts `delay` after the step, in dB against the settled level."""
+    starts, amplitudes = envelope(time, value, frequency, start=step_time)
+    index = int(round(delay * frequency))
+    if index >= len(amplitudes) - settle_cycles:
+        raise MeasureError("the record ends before the settled cycles that follow the delay")
+    settled = amplitudes[-settle_cycles:].mean()
+    if settled <= 0 or amplitudes[index] <= 0:
+        raise MeasureError("zero envelope after the step")
+    return float(20 * np.log10(amplitudes[index] / settled))
+
+
 def settling_time(starts, amplitudes, band_db, cycles):
     """Start of the first cycle after which every cycle stays within band_db of the end level.
 

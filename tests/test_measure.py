@@ -64,6 +64,17 @@ def test_step_record_too_short_fails():
         tone.step_response(time, value, TONE_HZ, 0.005)
 
 
+
+def test_envelope_four_cycles_after_the_step():
+    time, value = tone_record([0.1] * 5 + [0.3] * 3 + [0.25] * 2 + [0.2] * 15)
+    assert tone.envelope_after(time, value, TONE_HZ, 0.005, 0.004) == pytest.approx(20 * np.log10(1.25), abs=0.02)
+
+
+def test_envelope_after_needs_settled_cycles_behind_it():
+    time, value = tone_record([0.1] * 5 + [0.3] * 3 + [0.2] * 8)
+    with pytest.raises(MeasureError):
+        tone.envelope_after(time, value, TONE_HZ, 0.005, 0.004)
+
 # POWER-LAW FIT
 
 def test_law_fit_of_exact_quarter_power():
@@ -158,6 +169,7 @@ def test_post_step_picks_worst_in_both_orders(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["ratio_spread_db"]) == pytest.approx(20 * np.log10(1.5 / 1.2), abs=0.03)
     assert float(lines["dip_db"]) == pytest.approx(20 * np.log10(0.2 / 0.18), abs=0.03)
+    assert float(lines["tail_db"]) == pytest.approx(0.0, abs=0.02)
 
 
 def test_post_thd_garbled_record_fails(tmp_path):
@@ -271,3 +283,16 @@ def test_post_sequence_reads_the_steps(tmp_path, capsys):
 def test_post_sequence_without_done_fails(tmp_path):
     sequence_record(tmp_path / "sequence.txt", [1.0, 2.0, 4.0, 8.0], done=False)
     assert post.main(["--folder", str(tmp_path), "sequence"]) == 1
+
+
+def test_post_recovery_after_overload(tmp_path, capsys):
+    write(tmp_path / "overload.txt", *tone_record([0.001] * 5 + [0.5] * 3 + [0.15] * 2 + [0.2] * 25))
+    assert post.main(["--folder", str(tmp_path), "recovery", "--start", "0.005"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["recovery_ms"]) == pytest.approx(5.0, abs=1e-6)
+    assert float(lines["settled_mvpk"]) == pytest.approx(200.0, rel=2e-3)
+
+
+def test_post_recovery_still_moving_fails(tmp_path):
+    write(tmp_path / "overload.txt", *tone_record([0.001] * 5 + [0.5] * 3 + list(np.linspace(0.15, 0.2, 27))))
+    assert post.main(["--folder", str(tmp_path), "recovery", "--start", "0.005"]) == 1

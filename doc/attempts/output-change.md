@@ -18,6 +18,8 @@ so at 1 mVpk the controller sets too little gain.
 | 5 | as 4, XDP and XFP 4 um long (were 1 um) | | 9.43 dB | 12.19 dB (1 mVpk: 24.4 mVpk) | yes |
 | 6 | as 5, XDN and XDP each two 20 um instances, for half the standing current | 10.32 dB | 8.60 dB (50 mVpk: 56.1 mVpk) | 11.97 dB (1 mVpk: 25.1 mVpk) | yes |
 | 7 | as 5, XDN two 20 um instances and XDP one | | 9.36 dB (50 mVpk: 57.3 mVpk) | 12.07 dB (1 mVpk: 24.7 mVpk) | no |
+| 8 | second cut: ten times G_ED inside the cell and ten-to-one output mirrors, bootstrapped gate return, first output mirrors (0.3/10 um diodes, 0.3/50 um copies) | 11.39 dB (exponent 0.284) | 11.91 dB | 11.96 dB | no |
+| 9 | as 8, diodes and copies the same 0.3/50 um unit stack, ten against one; loads 8/40 um | LAW9TT | LAW9SS | LAW9FF | yes |
 
 Attempts 1 and 2 were law benches (`signoff sim signoff/pumla.toml law --corner ff_hot,ss_cold`) on a
 clean export of 4db1b7d with the one change. Attempts 3 to 7 were the same command on the rectifier
