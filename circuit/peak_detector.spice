@@ -1,4 +1,4 @@
-.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD
+.subckt peak_detector VDD VSS IRECT IED IEDMON IB_PD PRE
 
 * BIAS
 XB0 IB_PD IB_PD VSS VSS sg13_lv_nmos w=0.25u l=10u ; takes IB_PD
@@ -9,23 +9,9 @@ XB4 q1 vpp q2 VDD sg13_lv_pmos w=0.5u l=10u
 XB5 q2 vpp VDD VDD sg13_lv_pmos w=0.5u l=10u
 XB6 vq vq q3 VSS sg13_lv_nmos w=0.15u l=10u
 XB7 q3 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
-XB8 vpr vq q4 VSS sg13_lv_nmos w=0.15u l=10u ; 0.14 nA for the release diode, an eighth of vq
-XB9 q4 vq q5 VSS sg13_lv_nmos w=0.15u l=10u
-XB10 q5 vq q6 VSS sg13_lv_nmos w=0.15u l=10u
-XB11 q6 vq q7 VSS sg13_lv_nmos w=0.15u l=10u
-XB12 q7 vq q8 VSS sg13_lv_nmos w=0.15u l=10u
-XB13 q8 vq q9 VSS sg13_lv_nmos w=0.15u l=10u
-XB14 q9 vq q10 VSS sg13_lv_nmos w=0.15u l=10u
-XB15 q10 vq q11 VSS sg13_lv_nmos w=0.15u l=10u
-XB16 q11 vq q12 VSS sg13_lv_nmos w=0.15u l=10u
-XB17 q12 vq q13 VSS sg13_lv_nmos w=0.15u l=10u
-XB18 q13 vq q14 VSS sg13_lv_nmos w=0.15u l=10u
-XB19 q14 vq q15 VSS sg13_lv_nmos w=0.15u l=10u
-XB20 q15 vq q16 VSS sg13_lv_nmos w=0.15u l=10u
-XB21 q16 vq q17 VSS sg13_lv_nmos w=0.15u l=10u
-XB22 q17 vq q18 VSS sg13_lv_nmos w=0.15u l=10u
-XB23 q18 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
-XB24 vpr vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
+XB8 vpr vq q4 VSS sg13_lv_nmos w=0.15u l=10u ; copy of vq
+XB9 q4 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
+XB24 vpr vpr VDD VDD sg13_lv_pmos w=12u l=10u ng=24 ; 24 release units, so one unit carries 1/24 of vq
 
 * LOG OF THE RECTIFIED CURRENT
 XS1 s1 s1 VDD VDD sg13_lv_pmos w=1u l=2u ; two-device stack halves the log slope, which doubles the detector currents
@@ -53,7 +39,7 @@ XG vc vgg m VSS sg13_lv_nmos w=0.3u l=10u
 XD VSS lift m m sg13_lv_pmos w=0.5u l=4u
 XGF1 vgg vgg gf VSS sg13_lv_nmos w=0.3u l=10u ; replica of XG
 XGF2 VSS lift gf gf sg13_lv_pmos w=8u l=4u ng=16 ; XD in 16 fingers
-XF1 vgg vpr VDD VDD sg13_lv_pmos w=0.5u l=10u ; one release unit, four times the floor
+XF1 vgg vpr VDD VDD sg13_lv_pmos w=1.5u l=10u ng=3 ; an eighth of vq, four times the floor
 
 * OUTPUT STAGE LIFT
 * XD and XGF2 have their gate on four PMOS diodes below VDD instead of on VSS. The node rests on VSS at
@@ -67,19 +53,19 @@ XK1 lift vq k1 VSS sg13_lv_nmos w=0.15u l=10u ; 1.1 nA, a copy of vq
 XK2 k1 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * RELEASE
-XR1 vc vpr r1 VDD sg13_lv_pmos w=0.5u l=10u ; 1/12 of the release diode, about 13 pA for tau_r near 200 ms
+XR1 vc vpr r1 VDD sg13_lv_pmos w=0.5u l=10u ; a quarter of one unit, 1/96 of vq, about 13 pA for tau_r near 200 ms
 XR2 r1 vpr r2 VDD sg13_lv_pmos w=0.5u l=10u
 XR3 r2 vpr r3 VDD sg13_lv_pmos w=0.5u l=10u
-XR4 r3 vpr r4 VDD sg13_lv_pmos w=0.5u l=10u
-XR5 r4 vpr r5 VDD sg13_lv_pmos w=0.5u l=10u
-XR6 r5 vpr r6 VDD sg13_lv_pmos w=0.5u l=10u
-XR7 r6 vpr r7 VDD sg13_lv_pmos w=0.5u l=10u
-XR8 r7 vpr r8 VDD sg13_lv_pmos w=0.5u l=10u
-XR9 r8 vpr r9 VDD sg13_lv_pmos w=0.5u l=10u
-XR10 r9 vpr r10 VDD sg13_lv_pmos w=0.5u l=10u
-XR11 r10 vpr r11 VDD sg13_lv_pmos w=0.5u l=10u
-XR12 r11 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
+XR4 r3 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
 XC vc VDD cap_cmim w=155u l=155u ; 36 pF
+
+* PRESET
+* While PRE is high XPS ties vc to the log node, which then carries only the rectifier's idle current,
+* so vc starts at the no-signal level. A switch to VDD left vc where the attack loop has no DC balance.
+* With PRE low the gate is at VDD and both ends at or below vc, so XPS leaks well under a picoampere.
+XPI1 pre_b PRE VDD VDD sg13_lv_pmos w=0.3u l=1u
+XPI2 pre_b PRE VSS VSS sg13_lv_nmos w=0.15u l=20u ; long, its leakage is the inverter's current with PRE low
+XPS vc pre_b IRECT VDD sg13_lv_pmos w=0.15u l=10u ; long, because after a loud tone the log node rises to within 0.1 V of VDD at ff_hot
 
 * OUTPUT
 XO1 o1 o1 VDD VDD sg13_lv_pmos w=1u l=2u ; copy of the input stack

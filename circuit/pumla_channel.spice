@@ -6,7 +6,7 @@ XBIAS VDD VSS PRE VCM IREF2 IAGCREF IEDREF IB_VGA IB_SRV IB_RECT IB_PD IB_CTL IB
 XVGA VDD VSS VIN VOUT VFB VCM IGV IREF2 IB_VGA PRE ISRV GCD GPD vga
 XSRV VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCD GPD servo
 XRECT VDD VSS VOUT VCM IRECT IB_RECT PRE rectifier
-XPD VDD VSS IRECT IED IEDMON IB_PD peak_detector
+XPD VDD VSS IRECT IED IEDMON IB_PD PRE peak_detector
 XCTL VDD VSS IED IEDREF IAGCREF IB_CTL IGC VB VBFB controller
 XMUX VDD VSS TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1 IGC IGV IB_MUX VOUT IEDMON VB ATEST test_mux
 
