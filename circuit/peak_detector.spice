@@ -53,7 +53,7 @@ XK1 lift vq k1 VSS sg13_lv_nmos w=0.15u l=10u ; 1.1 nA, a copy of vq
 XK2 k1 vq VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * RELEASE
-XR1 vc vpr r1 VDD sg13_lv_pmos w=0.5u l=10u ; a quarter of one unit, 1/96 of vq, about 13 pA for tau_r near 200 ms
+XR1 vc vpr r1 VDD sg13_lv_pmos w=0.5u l=10u ; a quarter of one unit, 1/96 of vq, about 14 pA for tau_r near 200 ms
 XR2 r1 vpr r2 VDD sg13_lv_pmos w=0.5u l=10u
 XR3 r2 vpr r3 VDD sg13_lv_pmos w=0.5u l=10u
 XR4 r3 vpr VDD VDD sg13_lv_pmos w=0.5u l=10u
@@ -62,10 +62,11 @@ XC vc VDD cap_cmim w=155u l=155u ; 36 pF
 * PRESET
 * While PRE is high XPS ties vc to the log node, which then carries only the rectifier's idle current,
 * so vc starts at the no-signal level. A switch to VDD left vc where the attack loop has no DC balance.
-* With PRE low the gate is at VDD and both ends at or below vc, so XPS leaks well under a picoampere.
+* With PRE low its gate is at VDD. After a loud tone the log node rises to within 0.1 V of VDD at ff_hot
+* while vc still holds the tone's level, so XPS is long to keep its channel current near 0.4 pA there.
 XPI1 pre_b PRE VDD VDD sg13_lv_pmos w=0.3u l=1u
 XPI2 pre_b PRE VSS VSS sg13_lv_nmos w=0.15u l=20u ; long, its leakage is the inverter's current with PRE low
-XPS vc pre_b IRECT VDD sg13_lv_pmos w=0.15u l=10u ; long, because after a loud tone the log node rises to within 0.1 V of VDD at ff_hot
+XPS vc pre_b IRECT VDD sg13_lv_pmos w=0.15u l=10u
 
 * OUTPUT
 XO1 o1 o1 VDD VDD sg13_lv_pmos w=1u l=2u ; copy of the input stack

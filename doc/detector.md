@@ -31,8 +31,8 @@ The hold node vc has a 36 pF cmim to VDD and drives an identical stack XO1/XO2, 
 
 - Attack. A PMOS-input OTA (1.8 to 2.5 nA tail from IB_PD) compares the log node with vc. Its output m reaches vc only through the NMOS XG, and a PMOS diode XD takes the current when the OTA pushes. XG's gate vgg comes from a replica pair fed by one release unit (XF1, 0.16 nA at tt). The XD replica XGF2 is 16 times XD, so at balance XG and XD share about a quarter of that current (about 40 pA at tt) and m never floats, while the XG replica XGF1 runs at four times the current density of XG. When the OTA pushes, XG's current falls to about 0.5 pA at tt and 2.3 pA at ff_hot; when it pulls, XG passes the whole current and lowers vc, which raises iED. The attack is a Gm-C integrator on the log voltage with tau_a = C / Gm = 2 n UT C / I_tail, so it is set by the bias current and the cmim and not by the signal. Because IB_PD goes as UT/R, tau_a goes as R C. A one-way device alone let m run rail to rail and stalled the channel transient (failure note det-pd-attack-node-slew).
 - Output stage lift. XD and XGF2 have their gate on the node lift, four PMOS diodes below VDD, which a 1.1 nA copy of vq loads. At ss_cold four V_SG exceed the supply and lift rests on VSS, as the gates did before. At ff_hot lift rises to about 0.48 V and m with it, because an lv NMOS there needs a V_GS below zero for tens of picoamperes. With the gates on VSS, m stayed within 0.16 V of VSS at ff_hot, XG drew 26 to 35 pA out of vc during the release, and in pull XA4 had no drain voltage, which slowed the attack (failure note det-pd-ff-hot-output-stage).
-- Release. A PMOS current of about 13 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps (1/27, 1/8 and 1/12), each made of one device width (0.5 um fingers and series stacks) so that the ratio does not move with the narrow-width threshold shift. Because I_R goes as UT/R, tau_r goes as n R C, like tau_a. The channel's release bench reads the 63 % point of iED itself for a 10 dB fall, which comes at about 0.56 tau_r, so tau_r is set near 200 ms for a bench figure near 110 ms at tt (failure note det-pd-release-short).
-- Preset (withdrawn, failure note det-pd-preset; the present cell has no PRE input). While PRE is high, a PMOS switch XPS tied vc to the log node. The rectifier's gates are held at their bias at the same time, so the log node carries only the rectifier's idle current, and vc starts from the no-signal level, where iED is smallest and the gain goes to its clamp. Once PRE falls the attack brings vc down to the level of the tone at its slew rate (2 nA into 36 pF, about 55 mV/ms at tt). XPS takes the inverted PRE from an inverter inside the cell. With PRE low its gate is at VDD and both its ends at or below vc, so it passes 0.18 pA into vc at ff_hot with vc at 0.9 V, against a release current of 21 pA there. A switch to VDD broke the channel operating point (failure note det-pd-preset). On a 10 us ramp the cmim to VDD carries vc up with the supply anyway, and the preset matters on slow ramps.
+- Release. A PMOS current of about 14 pA from VDD charges vc, so iED decays exponentially with tau_r = C (2 n UT) / I_R, again independent of level. The release current comes from IB_PD through three ratio steps (1/27, 1/24 and 1/4), each made of one device width (0.5 um units) so that the ratio does not move with the narrow-width threshold shift. The first and last steps are series stacks, and the middle one feeds a copy of vq into a vpr diode of 24 units in parallel. Stacks of 16 and 12 devices did the same division before, and their inner nodes at gigaohm impedances were where the channel's source stepping stopped (failure note det-pd-release-bias-op). Because I_R goes as UT/R, tau_r goes as n R C, like tau_a. The channel's release bench reads the 63 % point of iED itself for a 10 dB fall, which comes at about 0.56 tau_r, so tau_r is set near 200 ms for a bench figure near 110 ms at tt (failure note det-pd-release-short).
+- Preset. While PRE is high, the PMOS switch XPS ties vc to the log node. The rectifier's gates are held at their bias at the same time, so the log node carries only the rectifier's idle current, and vc starts from the no-signal level, where iED is smallest and the gain goes to its clamp. Once PRE falls the attack brings vc down to the level of the tone at its slew rate (2 nA into 36 pF, about 55 mV/ms at tt). XPS takes the inverted PRE from an inverter inside the cell, so with PRE low its gate is at VDD. After a loud tone stops, the log node rises to within about 0.1 V of VDD at ff_hot while vc still holds the tone's level, so XPS is 10 um long to keep its channel current there below a fiftieth of the release current (table in Preset figures). On a 10 us ramp the cmim to VDD carries vc up with the supply anyway, and the preset matters on slow ramps. A switch to VDD broke the channel operating point (failure note det-pd-preset).
 
 Between attacks vc drops by only T/2 / tau_r in log terms per half period, so the ripple of iED is below 1 % peak-to-peak at 1 kHz. At tt the settled iED is about 0.97 of the peak of the rectified current, because the attack only acts near each peak.
 
@@ -126,7 +126,7 @@ With this rectifier the law bench (`signoff sim signoff/pumla.toml law --corner 
 
 Every level finished at every corner from a converged operating point (dynamic gmin stepping, no transient fallback). At tt the step bench gave a ratio spread of 0.172 dB and a dip of 0.0006 dB, and the thd bench -41.5 dBc at 83.0 mVpk.
 
-The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x. The preset switch adds 0.18 pA there (vc at 0.9 V), measured as the difference between copies of the cell with and without the switch, each with vc held by a source (operating point, development deck, failure note det-pd-preset).
+The vc node leakage was checked at ff_hot on a copy of the peak detector whose release mirror was opened, with vc held at the voltage of a working detector: 0.70 pA. This was a development deck, not a bench in the repository, and it was run before the release current was halved. The devices on vc have not changed since, so against the present 21 pA at ff_hot the margin is about 30x. The preset switch is in the section Preset figures below.
 
 ## Peak detector figures
 
@@ -159,7 +159,7 @@ The block benches were run with `signoff sim signoff/pumla.toml pd_attack --corn
 
 With the earlier cell, pd_attack gave tau_a_ms of 2.77, 3.17 and 4.21 ms at tt, ss_cold and ff_hot, and 4.81 and 5.68 ms at ff_hot_1v08 and ff_hot_rc_high, where iED did not fall to 0.7 of its level within the record. pd_track at ff_hot read +9.22 dB at 10 mVpk with the earlier cell and +7.30 dB with the present one, and both cells agree within 0.15 dB at tt (development copies of the deck). The remaining error at ff_hot at low levels comes from the rectifier's idle current and the attack OTA's systematic offset there.
 
-The currents on vc in the release state come from an operating point of a probed copy of the cell (development deck) with 5 nA drawn from IRECT, vc held 60 mV below the log node, and IB_PD from a source that follows UT/R.
+The currents on vc in the release state come from an operating point of a probed copy of the cell (development deck) with 5 nA drawn from IRECT, vc held 60 mV below the log node, and IB_PD from a source that follows UT/R. They were taken with the earlier release division of 16- and 12-device stacks. The present release current is in the section Preset figures.
 
 | quantity | tt | ss_cold | ff_hot | ff_hot_1v08 | ff_hot_rc_high |
 |---|---|---|---|---|---|
@@ -169,6 +169,23 @@ The currents on vc in the release state come from an operating point of a probed
 | release current with the earlier cell, pA | 28.6 | 22.8 | 46.3 | 41.9 | 40.2 |
 | lift, V | 0.068 | 0.002 | 0.476 | 0.255 | 0.499 |
 | m in push, V | 0.333 | 0.338 | 0.633 | 0.405 | 0.645 |
+
+## Preset figures
+
+The currents below come from an operating point of the peak detector alone (development deck, schematic) with IB_PD from a source at 30, 24.8 and 38.1 nA, PRE low and vc held by a source. In the first condition 5 nA is drawn from IRECT and vc sits 60 mV below the log node. In the second 0.1 nA, about the rectifier's idle current, is drawn from IRECT, while vc sits at the log voltage of 15 nA, as after a loud tone stops. The switch current is read in series with XPS. The release current is the change in the holding current when XR1 is removed.
+
+| quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| log node and vc with 5 nA, V | 0.674 / 0.614 | 0.408 / 0.348 | 0.983 / 0.923 |
+| switch current into vc with 5 nA, pA | 0.029 | 0.009 | 0.17 |
+| log node and vc after the tone, V | 0.920 / 0.600 | 0.631 / 0.341 | 1.241 / 0.900 |
+| switch current into vc after the tone, pA | 0.030 | 0.009 | 0.39 |
+| release current into vc, pA | 14.0 | 11.0 | 23.6 |
+| release over the larger switch current | 470 | 1200 | 61 |
+| release current with the earlier 16- and 12-device stacks, pA (table below) | 12.8 | 10.3 | 21.1 |
+| switch current with PRE high, vc 0.2 V below the log node at 0.1 nA, nA | 2.2 | 0.98 | 1.8 |
+
+At ff_hot the switch passes 0.39 pA after a loud tone, a sixtieth of the release current, and 0.17 pA with the log node 60 mV above vc. At tt and ss_cold its current is junction leakage of a few femtoamperes. With PRE high it moves vc by 0.2 V in about 7 ms at ss_cold. The release current rose by 7 to 12 % with the new division, so the release time should fall by as much. The release bench was not run on this cell (see Open items).
 
 ## Departures from the plan
 
@@ -183,6 +200,9 @@ The currents on vc in the release state come from an operating point of a probed
 - The gate tunnelling of the input pair through the pseudo-resistors moves the gate bias by several tens of millivolts at ss_cold. Its mismatch is not in the kit's mismatch model, so it is not in the offset figure.
 - The vc leakage check is not a bench in the repository yet.
 - The preset starts vc from the rectifier's idle level. At ff_hot that level is only a few decibels below regulation at 1 mVpk, because the idle current is high there.
+- The preset assumes that, while PRE is high, the log node carries only the rectifier's idle current. With the rectifier's idle current five times lower, vc starts from a level five times lower in current, which is further below regulation. The switch leakage does not depend on the idle current, but after a tone the log node then rises closer to VDD, where the switch is off by less, so the leakage figures above must be taken again on the merged cells.
+- The release, pd_attack, pd_track, model (det.sp) and thd_steps (rect.sp) benches instantiate the peak detector without the PRE port and cannot run on this cell until PRE (tied low, or to the bias block's PRE) is added to their XP lines. release_time has not been run with the new release division.
+- The gainsteps bench (`signoff sim signoff/pumla.toml gainsteps --corner tt,ss_cold,ff_hot --samples 30 -j 2`, extracted VGA core, this cell at commit 8157d0e) found a converged operating point in every state of all 30 samples at tt and ss_cold, but sample 11 at ff_hot fell back to the transient operating point in the 8x state. Which samples fail has moved with every edit, so the zero at ss_cold may not hold on the merged cells (failure note det-pd-release-bias-op).
 - The transients are fragile at ss_cold. `pd_track` stopped with "timestep too small" on the bias diode nodes at some step settings on the first cut. With reltol 1e-4 and trtol 1 the release deck stopped at the first zero crossing at ss_cold in some copies (failure note det-pd-ss-cold-zero-crossing). The operating point of the joined cells does not converge on its own (ngspice falls back to a transient operating point), because the floating gates and the hold node are held only by teraohm paths.
 - The release current at ff_hot is 1.65 times its tt value against 1.27 for IB_PD. The vq diode sits at 58 mV (2 UT) at ff_hot, so its output stack runs saturated against a diode that is not, which we estimate raises the current by about 16 %. release_time at ff_hot is 68.5 ms against the 50 ms limit.
 - XG still takes 2 to 3 pA from vc during the release at ff_hot and the fast, hot crossings, 11 to 17 % of the release current there.

@@ -16,3 +16,5 @@ abstol = 1e-14, 100 gmin steps and a 500 ms transient operating point (optran, w
 
 Open: the row stays pending with this reason, as a figure from a fallback point is not met. The
 peak detector's preset (pending item peak-detector-precharge) met the same failure.
+
+The trace of where the iteration stops, the change to the detector's release bias and the count after it are in the failure note det-pd-release-bias-op.

@@ -27,3 +27,9 @@ Every figure in this note is from the schematic peak detector, in development de
 ## Withdrawn
 
 The PMOS switch from vc to the log node was withdrawn after the gainsteps bench over 30 mismatch samples at ss_cold (`signoff sim signoff/pumla.toml gainsteps --corner ss_cold --samples 30`, extracted core). With it, sample 12 found no operating point in the forced 1x state (dynamic gmin, true gmin and source stepping all failed) and took its gain from the transient fallback, 0.8 dB off. The same sample's deck with the detector without the switch converged in all four states. `circuit/peak_detector.spice` is back to the cell without PRE, and the preset stays open in `signoff/pending`. The power-up figures in channel-powerup.md that name the preset were taken with it.
+
+## Present form
+
+The switch from vc to the log node is back, now 0.15/10 um instead of 0.15/1 um, together with a release bias that divides by width (failure note det-pd-release-bias-op). The 0.15/1 um switch passed 0.18 pA at ff_hot with 5 nA drawn from IRECT, but 2.5 pA with 0.1 nA drawn and vc held at the level of 15 nA. After a loud tone stops the log node rises to 1.24 V there, only 80 mV below VDD, so the switch is barely off. That was 1/9.5 of the release current. The 10 um switch passes 0.39 pA in the same condition (development deck, schematic, figures in the detector notes under Preset figures).
+
+A PMOS from the log node to vc whose gate was pulled to the log node while PRE was low (a V_GS = 0 path, meant to give vc a DC path at zero signal) passed 0.99 pA at ff_hot in the same condition and did not cut the number of gain-step samples without an operating point (attempts note gain-step-ss-cold-op). It was not kept.

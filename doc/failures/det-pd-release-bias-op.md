@@ -27,7 +27,8 @@ Dynamic and true gmin stepping still fail in a few samples, and these samples mo
 | commit 69cdcc6, no preset | 10, 12, 23 |
 | preset gate on the log node (V_GS = 0 switch), old release bias | 11, 16 |
 | the same with the new release bias | 20, 22 |
-| new release bias, preset gate from an inverter (kept) | see detector notes |
+| new release bias, preset switch 0.15/1 um from an inverter | 12 |
+| new release bias, preset switch 0.15/10 um from an inverter (kept) | none (sample 11 at ff_hot in the 8x state) |
 
 The nodes with the weakest DC definition are outside the detector. Under a 1 pS shunt on every node (`option gshunt=1e-12`), the converged 2x point of sample 20 moved most at ATEST (0.23 V), at the VGA's Gm2 gates g2n and g2p (87 mV), at the test mux's switch middle nodes ns (48 to 60 mV) and at the servo's VS and VCF (37 mV). The detector moved by at most 9 mV (m) and 4 mV (vc). With ASEL = 00 the bench's ATEST node is held only by three off T-gates and 2 pF. We propose a defined DC level for ATEST when no source is selected (a long NMOS to VSS enabled by the decoded "none" state), and a look at the Gm2 gate networks, whose only DC path is the pseudo-resistor stacks.
 
