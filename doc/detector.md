@@ -185,7 +185,7 @@ The currents below come from an operating point of the peak detector alone (deve
 | release current with the earlier 16- and 12-device stacks, pA (table below) | 12.8 | 10.3 | 21.1 |
 | switch current with PRE high, vc 0.2 V below the log node at 0.1 nA, nA | 2.2 | 0.98 | 1.8 |
 
-At ff_hot the switch passes 0.39 pA after a loud tone, a sixtieth of the release current, and 0.17 pA with the log node 60 mV above vc. At tt and ss_cold its current is junction leakage of a few femtoamperes. With PRE high its 0.98 nA at ss_cold slews the 36 pF cmim by 0.2 V in about 7 ms. The release current rose by 7 to 12 % with the new division, so the release time should fall by as much. The release bench was not run on this cell (see Open items).
+At ff_hot the switch passes 0.39 pA after a loud tone, a sixtieth of the release current, and 0.17 pA with the log node 60 mV above vc. At tt and ss_cold it passes 30 and 9 fA. With PRE high its 0.98 nA at ss_cold slews the 36 pF cmim by 0.2 V in about 7 ms. The release current rose by 7 to 12 % with the new division, so the release time should fall by as much. The release bench was not run on this cell (see Open items).
 
 ## Departures from the plan
 
