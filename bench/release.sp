@@ -12,7 +12,7 @@ XL5 iagc iagc vdd vdd sg13_lv_pmos w=2u l=8u
 XL6 iedref iedref vdd vdd sg13_lv_pmos w=2u l=8u
 BOUT vout 0 v = v(vcm) + (time < 30m ? 100m : 31.623m) * sin(6.283185307e3 * time)
 XR vdd 0 vout vcm irect ibr pre rectifier
-XP vdd 0 irect ied iedmon ibp peak_detector
+XP vdd 0 irect ied iedmon ibp pre peak_detector
 * iED is read in a PMOS diode like the controller's log diode; the copy goes to a diode as in the mux.
 VM ied_d ied 0
 XD ied_d ied_d vdd vdd sg13_lv_pmos w=10u l=2u ng=2

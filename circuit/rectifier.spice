@@ -7,7 +7,7 @@ XNPR IB_RECT IB_RECT vgb VSS sg13_lv_nmos w=10u l=2u ; W/L 5
 XMB0 vgb vgb VSS VSS sg13_lv_nmos w=0.25u l=10u ; gate bias of both inputs
 XMB1 vbp vgb VSS VSS sg13_lv_nmos w=0.25u l=10u ; 30 nA into the PMOS bias diode
 XMB2 vbp vbp VDD VDD sg13_lv_pmos w=3u l=10u
-XMT  tail vgb VSS VSS sg13_lv_nmos w=0.25u l=10u m=4 ; 120 nA, four times the first cut's G_ED
+XMT  tail vgb VSS VSS sg13_lv_nmos w=0.25u l=10u m=4 ; 120 nA, 2.7 times the first cut's tail
 
 * BOOTSTRAP BIAS
 * A second replica level above IB_RECT gives XTA the same gate drive as the elements it stands beside.
@@ -17,17 +17,15 @@ XNPU vmid vmid vlow VSS sg13_lv_nmos w=10u l=2u
 XMB4 vlow vlow VSS VSS sg13_lv_nmos w=0.25u l=10u
 
 * INPUT COUPLING
-XC1A VOUT ga cap_cmim w=17u l=17u ; 0.43 pF, the load on VOUT
-XC2A ga VSS cap_cmim w=14u l=14u ; with the gate and the bootstrap, attenuates by about 6
-XC1B VCM gb cap_cmim w=17u l=17u
-XC2B gb VSS cap_cmim w=14u l=14u
+XC1A VOUT ga cap_cmim w=20u l=20u ; 0.6 pF, with the gate and the bootstrap it attenuates by about 4.2
+XC1B VCM gb cap_cmim w=20u l=20u
 
 * GATE RETURN
 * The elements' gate bta follows about 0.6 of the gate swing, near n/2, so the stack conducts alike for
 * either sign of the swing and no longer pumps the mean of ga off vgb. With the gate on a fixed bias the
 * stack moved ga by a^2/(4 UT), 14 mV referred to VOUT at 100 mVpk. XCVA sets the ratio. XTA holds bta
-* at IB_RECT through eight elements, so it tracks the stack's conduction at every corner and does not
-* shunt bta at audio frequencies.
+* at IB_RECT through eight elements gated one replica level higher, so it tracks the stack's conduction
+* at every corner and does not shunt bta at audio frequencies.
 XCBA ga bta cap_cmim w=36u l=36u
 XCVA bta VSS cap_cmim w=27u l=27u
 XCBB gb btb cap_cmim w=36u l=36u
@@ -64,8 +62,9 @@ XSTA bta PRE IB_RECT VSS sg13_lv_nmos w=0.3u l=0.13u
 XSTB btb PRE IB_RECT VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * G_ED
-* Four times the first cut's transconductance inside the cell, and a quarter of it at IRECT, so the
-* followers' standing current reaches IRECT four times smaller against the signal.
+* Inside the cell the tail and the lower attenuation give about four times the first cut's G_ED, and a
+* quarter of it reaches IRECT, so the followers' standing current arrives four times smaller against
+* the signal. Larger tails made the channel's operating point fail at ss_cold (det-rect-second-cut-op).
 XMA ca ga tail VSS sg13_lv_nmos w=20u l=10u m=4 ; 800 um2 for offset
 XMB cb gb tail VSS sg13_lv_nmos w=20u l=10u m=4
 XCA na VCM ca VSS sg13_lv_nmos w=16u l=1u ; cascodes keep the pair drains equal and low, which also holds down gate-drain leakage
@@ -75,7 +74,7 @@ XLA2 na na la VDD sg13_lv_pmos w=8u l=20u
 XLB1 lb na VDD VDD sg13_lv_pmos w=8u l=20u
 XLB2 mr na lb VDD sg13_lv_pmos w=8u l=20u
 * The four load gates tunnel about 1 nA into na at ff_hot, which the mirror does not copy to mr. A dummy
-* gate on mr balances it; without it the followers idled at 2.0 and 0.3 nA there.
+* gate on mr balances it (det-rect-load-gate-leakage).
 XLD VDD mr VDD VDD sg13_lv_pmos w=8u l=20u m=2
 
 * CLASS-AB SPLIT
@@ -87,10 +86,10 @@ XK1 k1 na kt kt sg13_lv_pmos w=4u l=2u ; holds mr at the load diode voltage, so 
 XK2 gn mr kt kt sg13_lv_pmos w=4u l=2u
 XK3 k1 k1 VSS VSS sg13_lv_nmos w=1u l=4u
 XK4 gp k1 VSS VSS sg13_lv_nmos w=1u l=4u
-XDN gn gn gx VSS sg13_lv_nmos w=20u l=4u ; 20 times XFN
-XDP gp gp gx VDD sg13_lv_pmos w=20u l=1u ; 10 times XFP
-XFN dp gn mr VSS sg13_lv_nmos w=1u l=4u ; carries the negative half
-XFP dn gp mr VDD sg13_lv_pmos w=2u l=1u ; carries the positive half
+XDN gn gn gx VSS sg13_lv_nmos w=20u l=4u ; 20 times XFN in width
+XDP gp gp gx VDD sg13_lv_pmos w=20u l=1u ; 10 times XFP in width
+XFN dp gn mr VSS sg13_lv_nmos w=1u l=6u ; negative half; longer than the diodes, for less drain-induced standing current at ff_hot
+XFP dn gp mr VDD sg13_lv_pmos w=2u l=1.5u ; carries the positive half
 
 * OUTPUT MIRRORS
 * Each half reaches IRECT at a quarter of the follower current, through four unit stacks and one. Units of

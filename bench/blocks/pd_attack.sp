@@ -13,7 +13,7 @@ VAMP amp 0 pwl(0 0 3m 0 3.001m 0.0316 40m 0.0316 40.001m 0.1 60m 0.1 60.001m 0.0
 BOUT vout 0 V = 0.5 + v(amp) * sin(6.283185307e3 * time)
 
 XR vdd 0 vout vcm irect ibr pre rectifier
-XP vdd 0 irect ied iedmon ibp peak_detector
+XP vdd 0 irect ied iedmon ibp pre peak_detector
 VIED vied 0 0.8
 VM1 vied ied 0
 VMON vmon 0 0.6

@@ -12,7 +12,7 @@ CBP ibp 0 1p
 VAMP vamp 0 pwl(0 0 3m 0 3.001m {amp})
 BOUT vout 0 V = 0.5 + v(vamp) * sin(6.283185307e3 * time)
 XR vdd 0 vout vcm irect ibr pre rectifier
-XP vdd 0 irect ied iedmon ibp peak_detector
+XP vdd 0 irect ied iedmon ibp pre peak_detector
 VIED vied 0 0.8
 VM vied ied 0
 VMON iedmon 0 0.6

@@ -19,7 +19,7 @@ XL6 iedref iedref vdd vdd sg13_lv_pmos w=2u l=8u
 BOUT vout 0 v = v(vcm) + (time > 4m) * (time < 34m) * 50m * sin(6.283185307e3 * time)
 XR vdd 0 vout vcm irect ibr pre rectifier
 VMR irect_d irect 0
-XP vdd 0 irect_d ied iedmon ibp peak_detector
+XP vdd 0 irect_d ied iedmon ibp pre peak_detector
 
 * iED is read in a PMOS diode like the controller's log diode; the copy goes to a diode as in the mux.
 VM ied_d ied 0

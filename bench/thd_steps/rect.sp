@@ -10,7 +10,7 @@ XB vdd 0 pre vcm iref2 iagcref iedref ibv ibs ibr ibp ibc ibm bias
 XV vdd 0 vin vout vout vcm ig iref2 ibv pre isrv gcd gpd vga
 XS vdd 0 vout vout vcm isrv ibs pre gcd gpd servo
 XR vdd 0 vout vcm irect ibr pre rectifier
-XP vdd 0 irect ied iedmon ibp peak_detector
+XP vdd 0 irect ied iedmon ibp pre peak_detector
 
 * LOAD
 CL vout 0 1p
