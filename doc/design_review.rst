@@ -196,9 +196,15 @@ The plan was reviewed before design by passes that saw only the specification an
    * - R3
      - Output change 12.89 dB at ff_hot from the rectifier's idle current.
      - high
-     - Taken up with the rectifier's second cut.
-     - output_change and law_error at three corners
-     - open, pending
+     - A larger G_ED inside the rectifier, scaled down to IRECT by unit-stack mirrors, so the followers' standing current arrives smaller against the signal; less attenuation for the rest of the gain.
+     - output_change and law_error at three corners; rect_floor block bench (idle current and the peak at 25 mVpk, three corners)
+     - open, pending: the second cut met the row (10.73, 10.91 and 11.66 dB) with a signal 5.9 to 33 times the idle current, but its larger tail made the forced-state operating points fall back at ss_cold (stability, gainsteps) and it was withdrawn (doc/attempts/output-change.md, det-rect-second-cut-op)
+   * - R6
+     - A slow tail after the +10 dB step, +0.24 to +0.60 dB 4 ms after the step, growing with level.
+     - medium
+     - The node is the rectifier's signal gate ga: its NMOS gate stack conducts more on one half of the swing and pumps the gate's mean up by a^2/(4 UT), and the overshoot pumps it further, which relaxes with the stack's RC. A bootstrapped gate return (the elements' gate driven by about n/2 of the swing) removes the pumping.
+     - step bench, which now prints the envelope 4 ms after the step (tail_db)
+     - open: with the bootstrapped rectifier the envelope at 4 ms was -0.19 to -0.26 dB at tt, the loop's own undershoot at every level, with no slow tail (step bench on the withdrawn second cut); the first cut is back, and the closing run's tail figures are in the README
    * - R4
      - gain_step_18db 16.92 dB at ff_hot at 3 sigma; the tails copied I_G 6.3 % high in the 1x state.
      - high

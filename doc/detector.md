@@ -23,6 +23,8 @@ The offset of G_ED is cancelled by a continuous-time loop. XOP copies the positi
 
 IRECT is a sunk current: conventional current flows from the peak detector into the rectifier, and its value is G_ED |vout - vcm| with the idle floor folded in. The IRECT node sits at the peak detector's log voltage, 0.3 to 1.1 V.
 
+A second cut of the rectifier was built and withdrawn: a bootstrapped gate return that stops the gate stack pumping, G_ED raised inside the cell and scaled down by unit-stack mirrors, and a lower attenuation. It met output_change at every corner on the law bench, but with its larger tail the channel's operating point fell back to the transient point in forced states at ss_cold (doc/attempts/output-change.md, failure note det-rect-second-cut-op). The cell above is the first cut.
+
 ## Peak detector
 
 The input stack XS1/XS2 is two diode-connected PMOS devices in series from VDD, and IRECT is drawn out of its bottom. Its voltage is about 2 n UT ln(i_rect), so the stack halves the log slope and doubles every current the detector needs for a given time constant. This is the attenuation the plan asks for in place of a log-domain detector at 1 nA.

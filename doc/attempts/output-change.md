@@ -18,8 +18,10 @@ so at 1 mVpk the controller sets too little gain.
 | 5 | as 4, XDP and XFP 4 um long (were 1 um) | | 9.43 dB | 12.19 dB (1 mVpk: 24.4 mVpk) | yes |
 | 6 | as 5, XDN and XDP each two 20 um instances, for half the standing current | 10.32 dB | 8.60 dB (50 mVpk: 56.1 mVpk) | 11.97 dB (1 mVpk: 25.1 mVpk) | yes |
 | 7 | as 5, XDN two 20 um instances and XDP one | | 9.36 dB (50 mVpk: 57.3 mVpk) | 12.07 dB (1 mVpk: 24.7 mVpk) | no |
-| 8 | second cut: ten times G_ED inside the cell and ten-to-one output mirrors, bootstrapped gate return, first output mirrors (0.3/10 um diodes, 0.3/50 um copies) | 11.39 dB (exponent 0.284) | 11.91 dB | 11.96 dB | no |
-| 9 | as 8, diodes and copies the same 0.3/50 um unit stack, ten against one; loads 8/40 um | LAW9TT | LAW9SS | LAW9FF | yes |
+| 8 | second cut: ten times G_ED inside the cell and ten-to-one output mirrors, bootstrapped gate return of 0.15/40 um elements, first output mirrors (0.3/10 um diodes, 0.3/50 um copies) | 11.39 dB (exponent 0.284) | 11.91 dB | 11.96 dB | no |
+| 9 | as 8, diodes and copies the same 0.3/50 um unit stack, ten against one; loads 8/40 um; 0.3/150 um elements | operating point falls back | not settled at 60 ms | 11.53 dB | no |
+| 10 | 2.7 times the tail with four-to-one mirrors (the largest tail whose channel operating point converged at ss_cold) | 10.95 dB | 11.15 dB | 12.06 dB | no |
+| 11 | as 10, followers 1/6 and 2/1.5 um, attenuation 4.2 instead of 6.2 (0.6 pF input capacitor, no capacitor to VSS), so G_ED at IRECT is back near 100 nS | 10.73 dB | 10.91 dB | 11.66 dB | no, withdrawn |
 
 Attempts 1 and 2 were law benches (`signoff sim signoff/pumla.toml law --corner ff_hot,ss_cold`) on a
 clean export of 4db1b7d with the one change. Attempts 3 to 7 were the same command on the rectifier
@@ -52,3 +54,20 @@ simulates the extracted VGA core, and every operating point converged through dy
   time, so the point is not settled within the 30 ms record.
 
 Attempts 3 to 6 were withdrawn after the whole signoff run: with the offset loop of attempt 3 the channel's operating point failed at ss_cold in some mismatch samples of the gainsteps bench (failure note det-rect-offset-loop-op). The rectifier is back to the start cell, so the row stands at 12.89 dB at ff_hot. The best figure reached, 11.97 dB, came from attempt 6.
+
+## Second cut of the rectifier (withdrawn)
+
+Attempt 11 met the row at every corner (law bench, `signoff sim signoff/pumla.toml law --corner tt,ss_cold,ff_hot` on a scratch copy with the preset peak detector, extracted VGA core, every law operating point converged by dynamic gmin stepping). The rect_floor bench gave a rectified peak at 25 mVpk on VOUT 19.9, 33.3 and 5.9 times the idle current at tt, ss_cold and ff_hot (rectifier alone, schematic), against 3.4, 7.0 and 0.87 for the first cut. It was withdrawn before the whole run, because in the forced states at ss_cold the channel's operating point then fell back to the transient point:
+
+| bench at ss_cold, attempt 11 | states or samples with a transient fallback |
+|---|---|
+| stability (seven operating points) | 2, so the three margin rows gave no value |
+| gainsteps, 30 samples | 20 samples in at least one state (first cut: 3) |
+
+The stability deck at ss_cold with only the tail changed converged with one tail unit (30 nA) and fell back with two, three and four (one, two and two states), and the first cut's 1.5 units converge. The ratio of signal to idle current goes with the tail, so the row and the forced-state operating point pull against each other in this cell (failure note det-rect-second-cut-op). The rectifier is back to the first cut, and the row stands at its first-cut figure at ff_hot.
+
+- The ratio of signal to idle current does not depend on the output mirror ratio. It is set by the follower signal, that is G_ED inside the cell, against the followers' standing current and the mirror diodes' triode gain at idle. The mirrors only scale both to the detector's level.
+- Attempts 8 and 9 reached 8 at ff_hot, but the channel's operating point fell back at tt and ss_cold already in the law deck.
+- In attempt 10 G_ED at IRECT fell to 69 nS, so the output stood at 119 mVpk at 100 mVpk in. Attempt 11 took the missing gain from less attenuation, which leaves the operating point untouched.
+- With the pumped gate shift gone (failure note det-rect-gate-pumping), the law's exponent at tt moved from 0.255 to 0.266. The first cut's rectifier reads large tones high, which flattens the top of the law.
+- At ff_hot the step bench on attempt 11 gave a dip of 1.10 dB at 2 mVpk (limit 1 dB), against 0.19 to 0.27 dB at tt and ss_cold. The envelope 4 ms after the step was -0.19 to -0.26 dB at tt, the loop's own undershoot at every level, with no slow tail.

@@ -43,3 +43,18 @@ PRE releases the AC-coupled inputs while a tone is present, and they store its v
 At ff_hot the slow ramp releases PRE at VDD = 0.78 V, where VOUT is still 65 mV above VCM. G2N, which tracks VOUT while PRE is high, keeps that 63 mV against G2P once PRE falls, and Gm2 then pulls VOUT's mean down to 0.24 V (0.34 V with the detector of the earlier commit, without a preset). The rectifier gates held up to -32 mV of difference, and the gain node IGV fell from 0.48 V to 0.11 V within 8 ms. The same development deck with the earlier peak detector (no preset) collapses the same way, so the preset is not its cause. The preset starts vc from the rectifier's idle level, which at ff_hot is only a few decibels below regulation, and that makes the collapse somewhat deeper (vc 0.49 V instead of 0.65 V at PRE's fall).
 
 Fix: open. The detector now starts from its no-signal state. The dip comes from what the VGA and the rectifier hold when PRE falls with a tone present, and at ff_hot from a PRE that falls before the VGA holds VOUT at VCM on the slow ramp. After the 10 us ramp at ff_hot the collapse comes from PRE falling before VCM, which releases Gm2's gates near VSS (note bias-pre-before-vcm).
+
+## PRE held until VCM is ready (not landed)
+
+A bias cell in which PRE is the NAND of SU, Q and a delayed "VCM ready" signal was built on a scratch copy: an unloaded copy of the VCM string with a tap half a segment lower, a comparator of VCM against that tap, a boost of four reference units that charges VCM while the comparator is low, and a release timer of about 3 nA into 9.4 pF (about 2 ms at ss_cold) that waits for the VGA's gate bias. The power-up deck became one channel with each ramp in its own run (38 and 45 ms records). Figures from `signoff sim signoff/pumla.toml channel_startup --corner X` on that copy, extracted VGA core, fast ramp / slow ramp, times after PRE's fall:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PRE falls, ms | 1.24 / 7.17 | 1.98 / 8.76 | 0.93 / 5.87 |
+| VCM below its settled value at PRE's fall, mV | 2.9 / 28.4 | 2.0 / 12.2 | 2.9 / 49.2 |
+| VOUT mean within 40 mV of VCM, ms | 2.0 / 5.7 | 0 / 0 | 0 / 4.7 |
+| envelope within 1 dB, ms | 24 / 26 | 21 / 15 | 6 / 29 |
+| envelope drift over the last 10 cycles, dB | 0.50 / 0.58 | 0.39 / 0.03 | 0.01 / 0.68 |
+| bench run time, min (machine shared) | 12.2 | 12.6 | 6.4 |
+
+On the fast ramp PRE now fell with VCM within 3 mV of its settled value at every corner, and VOUT's DC met 40 mV within 6 ms everywhere. In four of the six cases the gain sat at the clamp for 9 to 14 ms, dipped 2 to 3 dB below its final level and climbed back at the release rate, so the envelope had not settled at the end of the record. On the slow ramp PRE still fell with VCM 28 to 49 mV low at tt and ff_hot. The cell was not landed: the gainsteps bench at ss_cold over 30 samples fell back to the transient operating point in 15 states of 11 samples, against 5 states of 3 samples with the bias cell as it is, and a fallback then left the channel precharged, because the transient point ends before the timer runs out. The power-up deck also took 6 to 13 minutes a corner, too long for CI. `circuit/bias.spice` and `bench/channel_startup.sp` are unchanged.

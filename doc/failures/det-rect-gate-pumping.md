@@ -6,9 +6,9 @@ Cause: the gate returns to vgb through a stack of NMOS elements with one fixed g
 
 Fix: the offset loop of the rectifier (see the detector notes, section Rectifier) forces the means of the two half-waves to be equal, which removes the pumped shift together with the mismatch offset as long as the auxiliary pair's range covers it. The stack itself is unchanged. A symmetric stack needs PMOS elements gated below the gate level, which would have to sit below VSS here, because the gates rest at 0.19 to 0.31 V.
 
-## Fix in the second cut
+## Bootstrapped gate return (second cut, withdrawn)
 
-The offset loop was withdrawn, and the second cut removes the pumping at its source. The gate of the four elements (bta) is no longer a fixed bias but is driven from ga through a capacitive divider (XCBA 1.9 pF, XCVA 1.1 pF to VSS), so it follows about 0.6 of the gate swing. A long subthreshold element with terminals at vgb and vgb + x and its gate raised by k x conducts as I0 exp(k x / n UT) (1 - exp(-x / UT)), which is an odd function of x when k = n/2. The stack then passes no mean current under a tone and does not move the gate. The ratio was set on the rectifier alone at three corners, where the pumped shift of the gate crosses zero near k = 0.6 at every corner.
+The offset loop was withdrawn. The second cut of the rectifier removed the pumping at its source, and was itself withdrawn for the channel's operating point (det-rect-second-cut-op), so the first cut's stack and its pumping are back. The gate of the four elements (bta) is no longer a fixed bias but is driven from ga through a capacitive divider (XCBA 1.9 pF, XCVA 1.1 pF to VSS), so it follows about 0.6 of the gate swing. A long subthreshold element with terminals at vgb and vgb + x and its gate raised by k x conducts as I0 exp(k x / n UT) (1 - exp(-x / UT)), which is an odd function of x when k = n/2. The stack then passes no mean current under a tone and does not move the gate. The ratio was set on the rectifier alone at three corners, where the pumped shift of the gate crosses zero near k = 0.6 at every corner.
 
 | 100 mVpk on VOUT, mean of ga - gb, mV | tt | ss_cold | ff_hot |
 |---|---|---|---|

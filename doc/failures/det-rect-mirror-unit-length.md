@@ -4,4 +4,6 @@ The first ten-to-one output mirrors of the second cut used two 0.3/10 um unit st
 
 Cause: a current sweep into mr (DC sweep of an ideal source, rectifier alone, tt, development deck, schematic) gave an IRECT gain of 0.147 at 25 nA and 0.125 at 150 nA, against 0.1 by W/L. Diode and copy had different unit lengths, so their threshold voltages differ, and the ratio of their currents at equal V_GS then depends on the inversion level.
 
-Fix: diode and copy are the same 0.3/50 um unit stack, ten in parallel against one. The same sweep gives 0.1010 to 0.1008 from 25 to 150 nA, and the peak rises 10.2 and 10.0 dB for the two decades from 10 to 100 mVpk at tt.
+Fix: diode and copy are the same 0.3/50 um unit stack, several in parallel against one. With ten against one the same sweep gave 0.1010 to 0.1008 from 25 to 150 nA. The cell as built has four against one, and its peak rises 10.5 and 9.8 dB for the two decades from 10 to 100 mVpk at tt (rectifier alone, development deck, schematic).
+
+These figures are from the second cut of the rectifier, which was withdrawn (det-rect-second-cut-op).

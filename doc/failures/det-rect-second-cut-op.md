@@ -10,4 +10,6 @@ What we measured, on the law deck's operating point at ss_cold with the rectifie
 
 Cause, as far as we have it: the channel has nodes that carry a few picoamperes through saturated devices, the release stack and the servo's hold nodes among them, so the solution moves a long way as the last 1e-11 S of gmin is removed, and whether Newton makes that step depends on details anywhere in the matrix. The rectifier's changes only move the dice.
 
-Fix: open. The second cut uses four times G_ED (the variant that converges at every corner on this deck), which leaves the idle-current ratio short at ff_hot (see the rectifier notes).
+The law deck converged again with four tail units, but the forced states did not. On attempt 11 of the output-change record (four units, attenuation 4.2) the stability bench at ss_cold fell back in two of its seven operating points and the gainsteps bench at ss_cold in 20 of 30 samples (first cut: 3). The stability deck at ss_cold with the tail alone changed converged at one unit and fell back at two, three and four, so the failure follows the tail current, not chance alone.
+
+Fix: open. The second cut was withdrawn and the rectifier is the first cut again. A next cut needs the signal-to-idle ratio without a larger tail, for example a lower standing current in the followers, or the cause of the stall found in the blocks whose nodes carry picoamperes.
