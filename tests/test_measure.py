@@ -64,7 +64,6 @@ def test_step_record_too_short_fails():
         tone.step_response(time, value, TONE_HZ, 0.005)
 
 
-
 def test_envelope_four_cycles_after_the_step():
     time, value = tone_record([0.1] * 5 + [0.3] * 3 + [0.25] * 2 + [0.2] * 15)
     assert tone.envelope_after(time, value, TONE_HZ, 0.005, 0.004) == pytest.approx(20 * np.log10(1.25), abs=0.02)
@@ -74,6 +73,7 @@ def test_envelope_after_needs_settled_cycles_behind_it():
     time, value = tone_record([0.1] * 5 + [0.3] * 3 + [0.2] * 8)
     with pytest.raises(MeasureError):
         tone.envelope_after(time, value, TONE_HZ, 0.005, 0.004)
+
 
 # POWER-LAW FIT
 
