@@ -36,13 +36,13 @@ Figures from the whole `signoff run signoff/pumla.toml` on a clone of the closin
 | output_change (extracted core) | 8 to 12 dB | 10.29 | 10.30 | 12.70 | pending |
 | step_ratio_spread (extracted core) | at most 1 dB | 0.058 | 0.108 | 0.144 | met |
 | step_dip (extracted core) | at most 1 dB | 0.023 | 0.019 | 0.386 | met |
-| attack_time_constant (extracted core) | 1 to 5 ms | 3.74 | 4.22 | 2.85 | met |
+| attack_time_constant (63 % of the rise of iED, 31.6 to 100 mVpk step, loop open at forced 1x; extracted core) | 1 to 5 ms | 3.74 | 4.22 | 2.85 | met |
 | thd_100mv (extracted core) | at most -40 dBc | -43.00 | -38.92 | -32.29 | pending |
 | input_noise (extracted core) | at most 30 uVrms | 24.2 | 25.8 | 27.7 | met |
 | gain_step_6db, 30 samples (extracted core) | 5 to 7 dB at 3 sigma | 5.64 to 6.26 | 5.65 to 6.36 | 5.56 to 6.07 | met, one ff_hot sample from a fallback point |
 | gain_step_12db, 30 samples (extracted core) | 11 to 13 dB at 3 sigma | 11.65 to 12.19 | 11.71 to 12.32 | 11.44 to 11.94 | met, one ff_hot sample from a fallback point |
 | gain_step_18db, 30 samples (extracted core) | 17 to 19 dB at 3 sigma | 17.54 to 18.26 | 17.61 to 18.45 | 17.21 to 17.98 | met, one ff_hot sample from a fallback point |
-| supply_current (extracted core) | at most 12 uA at tt | 5.44 | | | met |
+| supply_current (at 1 mVpk input; extracted core) | at most 12 uA at tt | 5.44 | | | met |
 | vga_feedback_margin (extracted core) | at least 60 deg | 100.6, 88.5 | 117.0, 88.7 | 92.7, 88.7 | met |
 | controller_feedback_margin (schematic) | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
 | servo_margin (extracted core) | at least 60 deg | 132.1, 151.0 | 133.2, 158.5 | 130.5, 141.7 | met |
@@ -59,11 +59,11 @@ Figures from the whole `signoff run signoff/pumla.toml` on a clone of the closin
 | vga_thd_100mv (core alone, extracted, run at 0cae42d) | at most -40 dBc | -48.8 | -45.3 | -44.2 | met |
 | dynamic_range (stretch row, extracted core) | at least 70 dB | not measured | not measured | not measured | note |
 
-The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. With the peak detector's preset and its release bias built without series stacks, every gain-step sample at tt and ss_cold now converges. At ff_hot sample 11 still falls back to ngspice's transient operating point in the 8x state; its steps lie inside the rows, and the part stays listed as peak-detector-precharge. The step bench also prints the envelope 4 ms after the step (tail): +0.22, +0.37 and +0.62 dB at 2, 6 and 20 mVpk at tt, +0.31 to +0.60 dB at ss_cold and +0.02 to +0.32 dB at ff_hot. The node that holds it is the rectifier's signal gate, whose gate stack the overshoot pumps (design review R6). Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). The thd, dr and law benches read settled windows and fail when the output still moves by more than 0.1 dB within one. The dr bench gave no figure at any corner, because its 400 mVpk window still moved by more than 0.1 dB (0.133 dB at tt in the closing run). In the 0cae42d run its 100 and 200 mVpk windows read -43.4 and -22.4 dBc at tt, -39.9 and -20.2 dBc at ss_cold and -32.4 and -24.1 dBc at ff_hot, so the largest input within -40 dBc lies near 112 mVpk at tt (about 70 dB over 24.2 uVrms, interpolated by hand from that run's records), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. With the peak detector's preset and its release bias built without series stacks, every gain-step sample at tt and ss_cold now converges. At ff_hot sample 11 still falls back to ngspice's transient operating point in the 8x state; its steps lie inside the rows, and the part stays listed as peak-detector-precharge. The step bench also prints the envelope 4 ms after the step (tail): +0.22, +0.37 and +0.62 dB at 2, 6 and 20 mVpk at tt, +0.31 to +0.60 dB at ss_cold and +0.02 to +0.32 dB at ff_hot. The node that holds it is the rectifier's signal gate, whose gate stack the overshoot pumps (design review R6). Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). The supply current is the mean at 1 mVpk input. With no input the gain sits at its clamp, and the channel draws more supply current than at 1 mVpk. The thd, dr and law benches read settled windows and fail when the output still moves by more than 0.1 dB within one. The dr bench gave no figure at any corner, because its 400 mVpk window still moved by more than 0.1 dB (0.133 dB at tt in the closing run). In the 0cae42d run its 100 and 200 mVpk windows read -43.4 and -22.4 dBc at tt, -39.9 and -20.2 dBc at ss_cold and -32.4 and -24.1 dBc at ff_hot, so the largest input within -40 dBc lies near 112 mVpk at tt (about 70 dB over 24.2 uVrms, interpolated by hand from that run's records), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 The model's parameters at each corner, its long records and the planted fault that moves alpha are in `doc/model.md`, and the datasheet for an integrator is `doc/datasheet.md` with its plots (`make plots`, `tools/plots.py`). The second cut of the VGA and servo is described in `doc/plan-changes.md`, with the distortion in `doc/thd-decomposition.md` and the noise by network in `doc/noise-split.md`.
 
-The channel compresses a 1 kHz tone at every corner in its own deck (`make law`). The power-up deck was last run on a bias cell that was not landed (doc/failures/channel-powerup.md). The failure notes in `doc/failures/` give the causes and fixes met on the way, and `doc/attempts/` the recorded attempts on the rows that stay open.
+The channel compresses a 1 kHz tone at every corner in its own deck (`make law`). Power-up with a tone present fails on the present cells, because the output level does not settle after the supply ramp (doc/failures/channel-powerup.md). The failure notes in `doc/failures/` give the causes and fixes met on the way, and `doc/attempts/` the recorded attempts on the rows that stay open.
 
 ## Use
 

@@ -55,7 +55,7 @@ The sequencer needs only the SCK edges below, and SCK may stop at any other time
 | after the last bit of every frame | 1, on which the frame is taken |
 | after a start frame is taken | 4 x 64 D more, on the last of which DONE rises |
 
-SDI and CSB change while SCK is low. At SCK = 20 kHz and D = 4 each state lasts 12.8 ms. Timing is closed at SCK = 10 MHz with input and output delays of a fifth of the period. RST_N is not timed, because it only clears asynchronously and its release is synchronised to SCK.
+SDI and CSB change while SCK is low. At SCK = 20 kHz and D = 4 each state lasts 12.8 ms. Each state must last at least 12.8 ms, the dwell at which the gain steps were measured, so that the forced gain has settled after the loop opens. A higher SCK needs a larger D. Timing is closed at SCK = 10 MHz with input and output delays of a fifth of the period. RST_N is not timed, because it only clears asynchronously and its release is synchronised to SCK.
 
 ## Operating conditions
 
@@ -92,46 +92,47 @@ The figures come from three runs. Only a run whose last line is SIGNOFF PASS is 
 
 | run | command | sources | last line |
 |---|---|---|---|
-| channel | the whole `signoff run signoff/pumla.toml`, run by `.ci/run` | clean clone of commit 0cae42d | SIGNOFF OPEN |
+| channel | the whole `signoff run signoff/pumla.toml` | clone of commit 7d6225c | SIGNOFF OPEN |
 | core | the whole `signoff run signoff/vga.toml`, run by `.ci/run` | clean clone of commit 0cae42d | SIGNOFF PASS |
 | model | `make model-records` (the model bench at each corner, then the long model records) | commit 0413abb | single benches, not a sign-off |
 
-The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). At ss_cold two of the 30 gain-step samples found no operating point in the forced states and read ngspice's transient fallback; every other operating point converged. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
+The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). Every gain-step sample converged at tt and ss_cold. At ff_hot sample 11 found no operating point in the 8x state and read ngspice's transient fallback. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
 
 | row | run | view | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | law_exponent_typ | channel | extracted core | 0.22 to 0.28 at tt | 0.255 | 0.254 | 0.313 | met (judged at tt only) |
 | law_error | channel | extracted core | at most 1 dB | 0.19 | 0.25 | 0.52 | met |
-| output_change | channel | extracted core | 8 to 12 dB | 10.28 | 10.29 | 12.68 | not met at ff_hot |
-| step_ratio_spread | channel | extracted core | at most 1 dB | 0.057 | 0.102 | 0.145 | met |
-| step_dip | channel | extracted core | at most 1 dB | 0.025 | 0.020 | 0.373 | met |
-| attack_time_constant | channel | extracted core | 1 to 5 ms | 3.71 | 4.22 | 2.87 | met |
-| thd_100mv | channel | extracted core | at most -40 dBc | -43.05 | -38.87 | -32.42 | not met at ss_cold and ff_hot |
+| output_change | channel | extracted core | 8 to 12 dB | 10.29 | 10.30 | 12.70 | not met at ff_hot |
+| step_ratio_spread | channel | extracted core | at most 1 dB | 0.058 | 0.108 | 0.144 | met |
+| step_dip | channel | extracted core | at most 1 dB | 0.023 | 0.019 | 0.386 | met |
+| attack_time_constant (63 % of the rise of iED, 31.6 to 100 mVpk step, loop open at forced 1x) | channel | extracted core | 1 to 5 ms | 3.74 | 4.22 | 2.85 | met |
+| thd_100mv | channel | extracted core | at most -40 dBc | -43.00 | -38.92 | -32.29 | not met at ss_cold and ff_hot |
 | input_noise | channel | extracted core | at most 30 uVrms | 24.2 | 25.8 | 27.7 | met |
-| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.71 to 6.23 | fallback points | 5.60 to 6.06 | not met at ss_cold |
-| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.65 to 12.25 | fallback points | 11.44 to 11.99 | not met at ss_cold |
-| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.54 to 18.29 | fallback points | 17.28 to 17.92 | not met at ss_cold |
-| supply_current | channel | extracted core | at most 12 uA at tt | 5.43 uA | | | met |
+| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.64 to 6.26 | 5.65 to 6.36 | 5.56 to 6.07 | met |
+| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.65 to 12.19 | 11.71 to 12.32 | 11.44 to 11.94 | met |
+| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.54 to 18.26 | 17.61 to 18.45 | 17.21 to 17.98 | met |
+| supply_current (at 1 mVpk input) | channel | extracted core | at most 12 uA at tt | 5.44 uA | | | met |
 | vga_feedback_margin | channel | extracted core | at least 60 deg | 100.6, 88.5 | 117.0, 88.7 | 92.7, 88.7 | met |
 | controller_feedback_margin | channel | schematic | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
-| servo_margin | channel | extracted core | at least 60 deg | 132.3, 151.5 | 133.2, 158.5 | 130.5, 141.7 | met |
+| servo_margin | channel | extracted core | at least 60 deg | 132.1, 151.0 | 133.2, 158.5 | 130.5, 141.7 | met |
 | reference_startup | channel | schematic | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
-| release_time (project row) | channel | schematic | 50 to 200 ms | 110.4 | 142.9 | 68.5 | met |
+| release_time (project row) | channel | schematic | 50 to 200 ms | 100.8 | 133.7 | 60.5 | met |
 | output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -14.0 to 7.8 mV | | | met |
-| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -43.05 | -38.87 | -32.42 | not met at any corner |
+| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -43.00 | -38.92 | -32.29 | not met at any corner |
 | dynamic_range | channel | extracted core | at least 70 dB (stretch) | not measured | not measured | not measured | see below |
 | vga_thd_100mv, core alone | core | extracted | at most -40 dBc | -48.8 | -45.3 | -44.2 | met |
 
 - The 3-sigma ranges are the sample mean plus and minus three standard deviations of 30 mismatch samples.
 - VGA and servo margins are given at the clamp and at forced 1x. Controller margins are given at iED of 0.4, 1 and 3 times IEDRef.
-- Stretch rows gate nothing. The dynamic-range bench gave no figure, because its 400 mVpk window still moved by 0.12 to 0.19 dB. Its 100 and 200 mVpk windows put the largest input within -40 dBc near 112 mVpk at tt (about 70 dB over the input noise), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot.
-- At ss_cold two of the 30 gain-step samples read 31 and 48 dB from ngspice's transient fallback, because their forced states found no operating point. A figure from a fallback point is not a measurement.
+- The supply current is the mean at 1 mVpk input. With no input the gain sits at its clamp, and the channel draws more supply current than at 1 mVpk.
+- Stretch rows gate nothing. The dynamic-range bench gave no figure, because its 400 mVpk window still moved by more than 0.1 dB (0.133 dB at tt). In the channel run at 0cae42d its 100 and 200 mVpk windows put the largest input within -40 dBc near 112 mVpk at tt (about 70 dB over the input noise), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot.
+- At ff_hot gain-step sample 11 reads its 8x state from ngspice's transient fallback, because that state found no operating point. Its steps lie inside the rows, but a figure from a fallback point is not a measurement.
+- The attack time constant holds for the step named in its row. On a tone the attack acts only near the peaks of the rectified current, so a smaller step or a lower level gives a longer 63 % time.
 
 The rows that are not met stay open with their reasons and recorded attempts:
 
 - output_change. At ff_hot the rectifier's idle current rises, and the detector reads it as level. The gain at the smallest inputs is then held down.
 - thd_100mv. At ff_hot Gm2's feedback-side gate stack carries most of the output swing and rectifies it. At ss_cold Gm1's gate stack pumps one input gate off centre under the tone.
-- gain_step_6db, 12db and 18db at ss_cold, for the operating points above. At tt and ff_hot they are met.
 
 The sequencer rows come from the same channel run.
 
@@ -187,7 +188,6 @@ The drawn VGA core.
 
 ## Known limitations
 
-- The power-up deck has not been run on the present cells. Its last run used a detector preset that has since been withdrawn, and while VOUT's mean came close to VCM at every corner, the output level had not settled at tt and ff_hot by the end of the deck.
-- The peak detector has no preset. Its hold node is not set to its no-signal state at power-up.
+- Power-up with a tone present fails on the present cells. After the supply ramp the output level does not settle to its regulated value.
 - The rectifier's input offset at 3 sigma is above the 3 mV allowed in the PUMLA architecture (Blocks), and the detector reads such an offset as level. The law and step rows above are nominal, because they have no mismatch run in sign-off.
 - The VGA's low-frequency corner is 76, 26 and 203 Hz at tt, ss_cold and ff_hot (model bench, `make model-records` at 0413abb), so at ff_hot the bottom of the audio band is attenuated. The plan allows 20 Hz at ff_hot.

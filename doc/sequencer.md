@@ -35,7 +35,7 @@ Only these edges are needed, and SCK may stop at any other time.
 | after the last bit of every frame | 1, on which the frame is taken |
 | after a start frame is taken | 4 x 64 D more, on the last of which DONE rises |
 
-Data and CSB change while SCK is low. A sequence at SCK = 20 kHz and D = 4 holds each state for 12.8 ms.
+Data and CSB change while SCK is low. A sequence at SCK = 20 kHz and D = 4 holds each state for 12.8 ms. Each state must last at least 12.8 ms, the dwell at which the gain steps were measured, so that the forced gain has settled after the loop opens. A tester that runs SCK faster must raise D to match.
 
 ## Verification
 
