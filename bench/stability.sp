@@ -54,7 +54,7 @@ XRD ie2 ie2 vdd vdd sg13_lv_pmos w=2u l=8u
 XRM rn ie2 vdd vdd sg13_lv_pmos w={ied_ratio * 2u} l=8u
 XRN rn rn 0 0 sg13_lv_nmos w=2u l=8u
 XRO ied rn 0 0 sg13_lv_nmos w=2u l=8u
-XC vdd 0 ied iedref iagc ibc ig o f controller
+XC vdd 0 ied iedref iagc ibc ig o f ys ys rys rys pc pc iagc controller
 XG ig ig 0 0 sg13_lv_nmos w=8u l=2u
 XBR o f sig stab_break
 .endif

@@ -1,4 +1,4 @@
-.subckt controller VDD VSS IED IEDREF IAGCREF IB_CTL IG VB VBFB
+.subckt controller VDD VSS IED IEDREF IAGCREF IB_CTL IG VB VBFB YS YSFB RYS RYSFB PC PCFB IAGCFB
 
 * TAIL BIAS
 XMNB IB_CTL IB_CTL VSS VSS sg13_lv_nmos w=3u l=8u ; 30 nA in, 10 nA units
@@ -118,7 +118,7 @@ XMRD6 RDZ RDXC VSS VSS sg13_lv_nmos w=1u l=24u
 XMRD7 RN1 VC RDZ VSS sg13_lv_nmos w=2u l=2u
 
 XMRE1 RET PB VDD VDD sg13_lv_pmos w=1u l=8u
-XMRE2 REXC IAGCREF RET RET sg13_lv_pmos w=12u l=6u
+XMRE2 REXC IAGCFB RET RET sg13_lv_pmos w=12u l=6u
 XMRE3 RN1 RN1 RET RET sg13_lv_pmos w=12u l=6u
 XMRE4 REXC VC REX VSS sg13_lv_nmos w=2u l=2u
 XMRE5 REX REXC VSS VSS sg13_lv_nmos w=1u l=24u
@@ -128,33 +128,40 @@ XMRE7 RN1 VC REZ VSS sg13_lv_nmos w=2u l=2u
 * GATE DRIVERS
 * The exp gate must come within a few UT of VDD at ff_hot, beyond any OTA output, so two-stage
 * followers with a PMOS diode shift drive the exp device and its reference alike.
-XMQT QT PB VDD VDD sg13_lv_pmos w=1u l=8u ; 10 nA tail
-XMQ1 QA VB QT QT sg13_lv_pmos w=12u l=6u
-XMQ2 QB YS QT QT sg13_lv_pmos w=12u l=6u
-XMQ3 QA QA VSS VSS sg13_lv_nmos w=3u l=12u
-XMQ4 QB QB VSS VSS sg13_lv_nmos w=3u l=12u
-XMQ5 O1 QB VSS VSS sg13_lv_nmos w=3u l=12u
-XMQ6 QC QA VSS VSS sg13_lv_nmos w=3u l=12u
+* Each driver must settle well inside the clamp and reference loops, which cross near 20 and 15 kHz.
+* The output stage therefore runs at 160 nA, of which only 20 nA passes the shift diode so the shift
+* stays where the chains' levels were set, and the OTA is small and fast. The reference driver's
+* input sits on RVB, which only the replica chain holds, so a large input pair coupled the driver's
+* tail into its own input there.
+XMQT QT PB VDD VDD sg13_lv_pmos w=2u l=8u ; 20 nA tail
+XMQ1 QA VB QT QT sg13_lv_pmos w=4u l=2u
+XMQ2 QB YSFB QT QT sg13_lv_pmos w=4u l=2u
+XMQ3 QA QA VSS VSS sg13_lv_nmos w=1.5u l=6u ; mirror poles near 1 MHz
+XMQ4 QB QB VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMQ5 O1 QB VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMQ6 QC QA VSS VSS sg13_lv_nmos w=1.5u l=6u
 XMQ7 QC QC VDD VDD sg13_lv_pmos w=1u l=8u
 XMQ8 O1 QC VDD VDD sg13_lv_pmos w=1u l=8u
-XMO VG O1 VDD VDD sg13_lv_pmos w=1u l=2u ; runs in triode near VDD, inside the loop
+XMO VG O1 VDD VDD sg13_lv_pmos w=4u l=2u ; runs in triode near VDD, inside the loop
 XMDS YS YS VG VG sg13_lv_pmos w=2u l=12.5u ; shift into the OTA range
-XMNS YS IB_CTL VSS VSS sg13_lv_nmos w=2u l=8u ; 20 nA, sets the second-stage pole
+XMNS YS IB_CTL VSS VSS sg13_lv_nmos w=2u l=8u ; 20 nA through the shift
+XMNG VG IB_CTL VSS VSS sg13_lv_nmos w=14u l=8u ; 140 nA more in XMO, for its second-stage pole
 XCC VG O1 cap_cmim w=18u l=18u ; Miller compensation
 XPG VG VSS cparasitic c=10f
 
-XMRQT RQT PB VDD VDD sg13_lv_pmos w=1u l=8u
-XMRQ1 RQA RVB RQT RQT sg13_lv_pmos w=12u l=6u
-XMRQ2 RQB RYS RQT RQT sg13_lv_pmos w=12u l=6u
-XMRQ3 RQA RQA VSS VSS sg13_lv_nmos w=3u l=12u
-XMRQ4 RQB RQB VSS VSS sg13_lv_nmos w=3u l=12u
-XMRQ5 RO1 RQB VSS VSS sg13_lv_nmos w=3u l=12u
-XMRQ6 RQC RQA VSS VSS sg13_lv_nmos w=3u l=12u
+XMRQT RQT PB VDD VDD sg13_lv_pmos w=2u l=8u
+XMRQ1 RQA RVB RQT RQT sg13_lv_pmos w=4u l=2u
+XMRQ2 RQB RYSFB RQT RQT sg13_lv_pmos w=4u l=2u
+XMRQ3 RQA RQA VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMRQ4 RQB RQB VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMRQ5 RO1 RQB VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMRQ6 RQC RQA VSS VSS sg13_lv_nmos w=1.5u l=6u
 XMRQ7 RQC RQC VDD VDD sg13_lv_pmos w=1u l=8u
 XMRQ8 RO1 RQC VDD VDD sg13_lv_pmos w=1u l=8u
-XMRO VRG RO1 VDD VDD sg13_lv_pmos w=1u l=2u
+XMRO VRG RO1 VDD VDD sg13_lv_pmos w=4u l=2u
 XMRDS RYS RYS VRG VRG sg13_lv_pmos w=2u l=12.5u
 XMRNS RYS IB_CTL VSS VSS sg13_lv_nmos w=2u l=8u
+XMRNG VRG IB_CTL VSS VSS sg13_lv_nmos w=14u l=8u
 XRCC VRG RO1 cap_cmim w=18u l=18u
 XRPG VRG VSS cparasitic c=10f
 
@@ -163,10 +170,23 @@ XME IG VG VDD VDD sg13_lv_pmos w=32u l=2u ng=8 ; I_G = IAGCRef at equal gates
 
 * CLAMP AT 64 UNITS
 * A 1/64 replica of I_G is compared with one unit, and the excess is fed back into vB so the loop holds I_G there.
-XMRP RN VG VDD VDD sg13_lv_pmos w=1u l=4u ; 1/64 of the exp device in W/L
+XMRP RN VG VDD VDD sg13_lv_pmos w=2u l=8u ; 1/64 of the exp device in W/L, long for its flicker noise
 XMRN RN RN VSS VSS sg13_lv_nmos w=1u l=16u ; long, the copy sits at a much higher drain voltage
 XMRC PC RN VSS VSS sg13_lv_nmos w=1u l=16u
-XMLM PC VRG VDD VDD sg13_lv_pmos w=44u l=2u ng=11 ; one unit, widened for the replica mirror error
+XMLM PC VLM VDD VDD sg13_lv_pmos w=23.1u l=1u ng=11 ; one unit, sized for the replica mirror error and the short channel
 XMEX PC PC VDD VDD sg13_lv_pmos w=1u l=2u ; takes the excess
-XMEC VB PC VDD VDD sg13_lv_pmos w=2u l=2u ; twice the excess into vB
+XMEC VB PCFB VDD VDD sg13_lv_pmos w=2u l=2u ; twice the excess into vB
+
+* CLAMP REFERENCE FILTER
+* At the clamp I_G follows the unit current, and VRG carries the replica chain's noise above the
+* reference loop's crossover. XMLM's gate is therefore fed through a pseudo-resistor. XMFR runs at
+* the gate voltage of a diode that carries I_b, so it conducts I_b / UT times its W/L ratio to the
+* diode's (about 0.5 GOhm at tt) without the gate current of a triode resistor. Its current saturates
+* when VLM lies below VRG, so VLM starts from VDD and falls to VRG. XMLM is short, because its gate
+* current into VLM times that resistance offsets the unit.
+XMFB VGR IB_CTL VSS VSS sg13_lv_nmos w=0.15u l=120u ; I_b, 0.24 to 1.1 nA over the corners
+XMFD VGR VGR VRG VDD sg13_lv_pmos w=2u l=1u
+XMFR VLM VGR VRG VDD sg13_lv_pmos w=0.3u l=1.5u ; a tenth of the diode's W/L
+XCF0 VLM VDD cap_cmim w=70u l=70u ; 14.7 pF in two units, corner near 20 Hz at tt
+XCF1 VLM VDD cap_cmim w=70u l=70u
 .ends controller

@@ -1,5 +1,7 @@
 * PUMLA channel top. VFB, VSNS and VBFB are separate on the core only so that the
 * stability bench can open those loops. The channel joins them to VOUT and VB.
+* The controller's own break ports (its gate drivers' feedback, the clamp injection and the
+* replica chain's reference) are joined here; the ctl_loops bench opens them.
 
 .subckt pumla_core VDD VSS VIN VOUT VFB VSNS VB VBFB VCM ATEST TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1
 XBIAS VDD VSS PRE VCM IREF2 IAGCREF IEDREF IB_VGA IB_SRV IB_RECT IB_PD IB_CTL IB_MUX bias
@@ -7,7 +9,7 @@ XVGA VDD VSS VIN VOUT VFB VCM IGV IREF2 IB_VGA PRE ISRV GCD GPD vga
 XSRV VDD VSS VOUT VSNS VCM ISRV IB_SRV PRE GCD GPD servo
 XRECT VDD VSS VOUT VCM IRECT IB_RECT PRE rectifier
 XPD VDD VSS IRECT IED IEDMON IB_PD PRE peak_detector
-XCTL VDD VSS IED IEDREF IAGCREF IB_CTL IGC VB VBFB controller
+XCTL VDD VSS IED IEDREF IAGCREF IB_CTL IGC VB VBFB YS YS RYS RYS PC PC IAGCREF controller
 XMUX VDD VSS TEST_EN GSEL0 GSEL1 GSEL2 GSEL3 ASEL0 ASEL1 IGC IGV IB_MUX VOUT IEDMON VB ATEST test_mux
 
 * ESTIMATED WIRE LOADS

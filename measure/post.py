@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import law, tone
+from measure import law, loop, tone
 from measure.waveform import MeasureError, load, load_scalar
 
 TONE_HZ = 1000.0
@@ -160,6 +160,39 @@ def report_dr(arguments):
     print(f"dr_db = {20 * math.log10(largest / math.sqrt(2) / noise):.3f}")
 
 
+def report_loops(arguments):
+    """Margins of every loop_<name>_<state>.txt sweep, and the worst of each loop over its states."""
+    pattern = re.compile(r"loop_([a-z_]+)_([0-9]+)\.txt$")
+    found = {}
+    for path in sorted(run_folder(arguments).glob("loop_*.txt")):
+        match = pattern.match(path.name)
+        if match:
+            found.setdefault(match.group(1), {})[match.group(2)] = path
+    for entry in arguments.expect.split(","):
+        name, _, count = entry.partition(":")
+        if not count.isdigit():
+            raise MeasureError(f"--expect entry {entry!r} is not NAME:COUNT")
+        if len(found.get(name, {})) != int(count):
+            raise MeasureError(f"{len(found.get(name, {}))} sweeps of loop {name}, expected {count}")
+    worst_gain_margin = None
+    for name, states in found.items():
+        phase_margins, gain_margins = [], []
+        for state, path in sorted(states.items(), key=lambda item: int(item[0])):
+            frequency, values = load(path, columns=2)
+            phase_margin, gain_margin, unity = loop.margins(frequency, values[:, 0], values[:, 1])
+            print(f"{name}_pm_deg_{state} = {phase_margin:.2f}")
+            print(f"{name}_gm_db_{state} = {gain_margin:.2f}")
+            print(f"{name}_unity_khz_{state} = {1e-3 * unity:.2f}")
+            phase_margins.append(phase_margin)
+            gain_margins.append(gain_margin)
+        print(f"{name}_pm_deg = {min(phase_margins):.2f}")
+        print(f"{name}_gm_db = {min(gain_margins):.2f}")
+        worst_gain_margin = min(gain_margins + [worst_gain_margin] * (worst_gain_margin is not None))
+    if worst_gain_margin is None:
+        raise MeasureError("no loop_<name>_<state>.txt sweep in the run folder")
+    print(f"loops_gm_db = {worst_gain_margin:.2f}")
+
+
 def report_sequence(arguments):
     time, values = load(run_folder(arguments) / arguments.file, columns=6)
     vout, selects, done = values[:, 0], values[:, 1:5], values[:, 5]
@@ -235,6 +268,9 @@ def main(argv=None):
     sequence_parser.add_argument("--cycles", type=int, default=6)
     sequence_parser.add_argument("--guard", type=float, default=0.5e-3, help="time left out before each state ends")
     sequence_parser.set_defaults(action=report_sequence)
+    loops_parser = commands.add_parser("loops", help="phase and gain margins of loop_<name>_<state>.txt sweeps")
+    loops_parser.add_argument("--expect", required=True, help="loop names and their number of states, e.g. clamp:1,reference:4")
+    loops_parser.set_defaults(action=report_loops)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

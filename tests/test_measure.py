@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import law, post, tone
+from measure import law, loop, post, tone
 from measure.waveform import MeasureError, load
 from signals import TONE_HZ, tone_record, write
 
@@ -296,3 +296,74 @@ def test_post_recovery_after_overload(tmp_path, capsys):
 def test_post_recovery_still_moving_fails(tmp_path):
     write(tmp_path / "overload.txt", *tone_record([0.001] * 5 + [0.5] * 3 + list(np.linspace(0.15, 0.2, 27))))
     assert post.main(["--folder", str(tmp_path), "recovery", "--start", "0.005"]) == 1
+
+
+# LOOP MARGINS
+
+def three_pole_loop(gain, pole_hz=1e3):
+    frequency = np.logspace(0, 6, 601)
+    loop_gain = gain / (1 + 1j * frequency / pole_hz) ** 3
+    return frequency, 20 * np.log10(np.abs(loop_gain)), np.degrees(np.unwrap(np.angle(loop_gain)))
+
+
+def test_margins_of_three_equal_poles():
+    # 4 / (1 + s/p)^3 crosses unity at 1.233 p with -152.87 deg and reaches -180 deg at sqrt(3) p, where it is 4/8.
+    phase_margin, gain_margin, unity = loop.margins(*three_pole_loop(4.0))
+    assert phase_margin == pytest.approx(27.13, abs=0.1)
+    assert gain_margin == pytest.approx(6.02, abs=0.05)
+    assert unity == pytest.approx(1233, rel=0.01)
+
+
+def test_gain_margin_follows_loop_gain():
+    _, gain_margin, _ = loop.margins(*three_pole_loop(6.0))
+    assert gain_margin == pytest.approx(20 * np.log10(8 / 6), abs=0.05)
+
+
+def test_margins_take_the_worst_crossing_in_either_order():
+    frequency = np.array([1.0, 2, 3, 4, 5, 6])
+    gain = np.array([-10.0, 10, 10, -10, -20, -30])
+    wide = np.array([80.0, 60, -60, -150, -179, 170])
+    narrow = np.array([170.0, 150, -60, -90, -179, 170])
+    assert loop.margins(frequency, gain, wide)[0] == pytest.approx(75.0)
+    assert loop.margins(frequency, gain, narrow)[0] == pytest.approx(20.0)
+    assert loop.margins(frequency, gain, wide)[1] == pytest.approx(20.0 + 10.0 / 11)
+
+
+def test_margins_without_unity_crossing_fail():
+    frequency, gain, phase = three_pole_loop(0.5)
+    with pytest.raises(MeasureError):
+        loop.margins(frequency, gain, phase)
+
+
+def test_margins_with_sweep_ending_before_180_deg_fail():
+    frequency, gain, phase = three_pole_loop(4.0)
+    with pytest.raises(MeasureError):
+        loop.margins(frequency[:320], gain[:320], phase[:320])
+
+
+def write_loop(path, frequency, gain, phase):
+    np.savetxt(path, np.column_stack([frequency, gain, frequency, phase]), fmt="%.9e")
+
+
+def test_post_loops_prints_worst_state_in_either_order(tmp_path, capsys):
+    write_loop(tmp_path / "loop_driver_100.txt", *three_pole_loop(4.0))
+    write_loop(tmp_path / "loop_driver_300.txt", *three_pole_loop(2.0))
+    write_loop(tmp_path / "loop_ref_100.txt", *three_pole_loop(2.0))
+    write_loop(tmp_path / "loop_ref_300.txt", *three_pole_loop(4.0))
+    assert post.main(["--folder", str(tmp_path), "loops", "--expect", "driver:2,ref:2"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["driver_pm_deg"]) == pytest.approx(27.13, abs=0.1)
+    assert float(lines["ref_pm_deg"]) == pytest.approx(27.13, abs=0.1)
+    assert float(lines["driver_gm_db"]) == pytest.approx(6.02, abs=0.05)
+    assert float(lines["ref_gm_db_100"]) == pytest.approx(12.04, abs=0.05)
+    assert float(lines["loops_gm_db"]) == pytest.approx(6.02, abs=0.05)
+
+
+def test_post_loops_missing_state_fails(tmp_path):
+    write_loop(tmp_path / "loop_driver_100.txt", *three_pole_loop(4.0))
+    assert post.main(["--folder", str(tmp_path), "loops", "--expect", "driver:2"]) == 1
+
+
+def test_post_loops_garbled_sweep_fails(tmp_path):
+    (tmp_path / "loop_driver_100.txt").write_text("1.0 2.0 1.0\nnot a number\n")
+    assert post.main(["--folder", str(tmp_path), "loops", "--expect", "driver:1"]) == 1

@@ -5,7 +5,7 @@ IIED ied 0 10n
 IREF iedref 0 10n
 IAGC iagcref 0 30n
 IBC vdd ibctl 30n
-XDUT vdd 0 ied iedref iagcref ibctl ig vb vb controller
+XDUT vdd 0 ied iedref iagcref ibctl ig vb vb ys ys rys rys pc pc iagcref controller
 
 * I_G INTO A DIODE LIKE THE VGA TAIL INPUT
 VIG ig igd 0

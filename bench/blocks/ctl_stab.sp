@@ -7,7 +7,7 @@ IIED ied 0 10n
 IREF iedref 0 10n
 IAGC iagcref 0 30n
 IBC vdd ibctl 30n
-XDUT vdd 0 ied iedref iagcref ibctl ig vb vbfb controller
+XDUT vdd 0 ied iedref iagcref ibctl ig vb vbfb ys ys rys rys pc pc iagcref controller
 LBRK vb vbfb 1T
 CINJ vbfb inj 1T
 VINJ inj 0 dc 0 ac 1
@@ -19,7 +19,7 @@ IIED2 ied2 0 pwl(0 10n 1m 10n 1.001m 10.5n)
 IREF2 iedref2 0 10n
 IAGC2 iagcref2 0 30n
 IBC2 vdd ibctl2 30n
-XDUT2 vdd 0 ied2 iedref2 iagcref2 ibctl2 ig2 vb2 vb2 controller
+XDUT2 vdd 0 ied2 iedref2 iagcref2 ibctl2 ig2 vb2 vb2 ys2 ys2 rys2 rys2 pc2 pc2 iagcref2 controller
 VIG2 ig2 igd2 0
 XMD2 igd2 igd2 0 0 sg13_lv_nmos w=20u l=2u
 

@@ -19,7 +19,7 @@ VME iedref iedref_c 0
 
 * iED is drawn from the log diode as the detector's NMOS output draws it; its step sets the lag.
 IIED ied 0 dc 10n pwl(0 10n 0.2m 10n 0.201m 11n)
-XC vdd 0 ied iedref_c iagc_c ibc ig vb vb controller
+XC vdd 0 ied iedref_c iagc_c ibc ig vb vb ys ys rys rys pc pc iagc_c controller
 
 * I_G INTO A COPY OF THE VGA'S IG STACK
 VMG ig igs 0
