@@ -128,41 +128,41 @@ XMRE7 RN1 VC REZ VSS sg13_lv_nmos w=2u l=2u
 * GATE DRIVERS
 * The exp gate must come within a few UT of VDD at ff_hot, beyond any OTA output, so two-stage
 * followers with a PMOS diode shift drive the exp device and its reference alike.
-* Each driver must settle well inside the clamp and reference loops, which cross near 20 and 15 kHz.
-* The output stage therefore runs at 160 nA, of which only 20 nA passes the shift diode so the shift
-* stays where the chains' levels were set, and the OTA is small and fast. The reference driver's
-* input sits on RVB, which only the replica chain holds, so a large input pair coupled the driver's
-* tail into its own input there.
-XMQT QT PB VDD VDD sg13_lv_pmos w=2u l=8u ; 20 nA tail
+* Each driver must settle well inside the clamp and reference loops, which cross near 25 and 15 kHz.
+* The output stage therefore runs at about 0.5 uA, of which only 20 nA passes the shift diode so the
+* shift stays where the chains' levels were set, and the OTA has a 40 nA tail and small mirrors.
+* The reference driver's input sits on RVB, which only the replica chain holds, so a large input
+* pair coupled the driver's tail into its own input there.
+XMQT QT PB VDD VDD sg13_lv_pmos w=4u l=8u ; 40 nA tail
 XMQ1 QA VB QT QT sg13_lv_pmos w=4u l=2u
 XMQ2 QB YSFB QT QT sg13_lv_pmos w=4u l=2u
-XMQ3 QA QA VSS VSS sg13_lv_nmos w=1.5u l=6u ; mirror poles near 1 MHz
-XMQ4 QB QB VSS VSS sg13_lv_nmos w=1.5u l=6u
-XMQ5 O1 QB VSS VSS sg13_lv_nmos w=1.5u l=6u
-XMQ6 QC QA VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMQ3 QA QA VSS VSS sg13_lv_nmos w=2u l=8u ; smaller mirrors move their poles up, at some cost in offset
+XMQ4 QB QB VSS VSS sg13_lv_nmos w=2u l=8u
+XMQ5 O1 QB VSS VSS sg13_lv_nmos w=2u l=8u
+XMQ6 QC QA VSS VSS sg13_lv_nmos w=2u l=8u
 XMQ7 QC QC VDD VDD sg13_lv_pmos w=1u l=8u
 XMQ8 O1 QC VDD VDD sg13_lv_pmos w=1u l=8u
 XMO VG O1 VDD VDD sg13_lv_pmos w=4u l=2u ; runs in triode near VDD, inside the loop
 XMDS YS YS VG VG sg13_lv_pmos w=2u l=12.5u ; shift into the OTA range
 XMNS YS IB_CTL VSS VSS sg13_lv_nmos w=2u l=8u ; 20 nA through the shift
-XMNG VG IB_CTL VSS VSS sg13_lv_nmos w=14u l=8u ; 140 nA more in XMO, for its second-stage pole
-XCC VG O1 cap_cmim w=18u l=18u ; Miller compensation
+XMNG VG IB_CTL VSS VSS sg13_lv_nmos w=14u l=8u ; 0.46 to 0.52 uA more in XMO, since wide lv NMOS carry more per um
+XCC VG O1 cap_cmim w=25u l=25u ; Miller compensation
 XPG VG VSS cparasitic c=10f
 
-XMRQT RQT PB VDD VDD sg13_lv_pmos w=2u l=8u
+XMRQT RQT PB VDD VDD sg13_lv_pmos w=4u l=8u
 XMRQ1 RQA RVB RQT RQT sg13_lv_pmos w=4u l=2u
 XMRQ2 RQB RYSFB RQT RQT sg13_lv_pmos w=4u l=2u
-XMRQ3 RQA RQA VSS VSS sg13_lv_nmos w=1.5u l=6u
-XMRQ4 RQB RQB VSS VSS sg13_lv_nmos w=1.5u l=6u
-XMRQ5 RO1 RQB VSS VSS sg13_lv_nmos w=1.5u l=6u
-XMRQ6 RQC RQA VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMRQ3 RQA RQA VSS VSS sg13_lv_nmos w=2u l=8u
+XMRQ4 RQB RQB VSS VSS sg13_lv_nmos w=2u l=8u
+XMRQ5 RO1 RQB VSS VSS sg13_lv_nmos w=2u l=8u
+XMRQ6 RQC RQA VSS VSS sg13_lv_nmos w=2u l=8u
 XMRQ7 RQC RQC VDD VDD sg13_lv_pmos w=1u l=8u
 XMRQ8 RO1 RQC VDD VDD sg13_lv_pmos w=1u l=8u
 XMRO VRG RO1 VDD VDD sg13_lv_pmos w=4u l=2u
 XMRDS RYS RYS VRG VRG sg13_lv_pmos w=2u l=12.5u
 XMRNS RYS IB_CTL VSS VSS sg13_lv_nmos w=2u l=8u
 XMRNG VRG IB_CTL VSS VSS sg13_lv_nmos w=14u l=8u
-XRCC VRG RO1 cap_cmim w=18u l=18u
+XRCC VRG RO1 cap_cmim w=25u l=25u
 XRPG VRG VSS cparasitic c=10f
 
 * EXP DEVICE

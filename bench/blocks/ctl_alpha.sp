@@ -64,7 +64,7 @@ op
 let clamp_units = i(vig) / 30e-9
 echo "vb_clamp = $&v(vb)"
 echo "vg_clamp = $&v(xdut.vg)"
-echo "pc_clamp = $&v(xdut.pc)"
+echo "pc_clamp = $&v(pc)"
 echo "clamp_units = $&clamp_units"
 .endc
 .end
