@@ -217,6 +217,12 @@ The plan was reviewed before design by passes that saw only the specification an
      - Every figure from the run that it names.
      - README table
      - fixed: the README table comes from the closing run
+   * - R7
+     - With no input the controller oscillated at 30 to 80 kHz, I_G ripple 5 to 24 %.
+     - high
+     - Faster, damped gate drivers; clamp reference filtered.
+     - quiet and ctl_loops rows
+     - fixed (doc/controller.md, failure note ctl-clamp-oscillation)
 
 The second cut of the VGA and servo changed the plan (doc/plan-changes.md), so a reviewer who had no part in it read the changed plan with the specification and worked cases through it with its own decks. Its findings P1 to P9 follow. Two of the reviewed changes, Gm2's DC return through the servo's low-pass node and the complementary Gm1 stacks, were withdrawn afterwards.
 

@@ -92,8 +92,8 @@ The three corners are from `signoff sim signoff/pumla.toml ctl_loops quiet noise
 | clamp loop, phase margin, deg (at kHz) | 75.0 (26.3) | 71.8 (20.1) | 78.3 (29.9) | 77.0 (33.4) | 73.4 (20.6) | 74.8 (25.2) |
 | reference loop, phase margin, deg (at kHz) | 77.5 (15.4) | 74.3 (12.0) | 78.8 (20.3) | 78.8 (20.4) | 76.3 (11.9) | 77.3 (15.0) |
 | smallest gain margin of the four, dB | 17.1 | 17.6 | 14.3 | 15.4 | 17.6 | 16.7 |
-| quiet, ripple of I_G, % | 0.00005 | 0.0007 | 0.0002 | FFCOLD_RIPPLE | 0.0002 | 0.0001 |
-| quiet, I_G at the clamp, nA | 1824 | 1399 | 2176 | FFCOLD_IG | 1878 | 2129 |
+| quiet, ripple of I_G, % | 0.00005 | 0.0007 | 0.0002 | 0.0003 | 0.0002 | 0.0001 |
+| quiet, I_G at the clamp, nA | 1824 | 1399 | 2176 | 1903 | 1878 | 2129 |
 | input noise, 100 Hz to 8 kHz, uVrms | 23.98 | 24.06 | 27.23 | 22.91 | 28.52 | 25.79 |
 
 Each driver's smallest margin is at the clamp with no input, where its crossing is highest. In range the exp driver has 68 to 78 deg, and at 3 times IEDREF at ff_hot its output device is in triode and its loop gain falls to 12 kHz. The reference driver's margin does not move with iED.
