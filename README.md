@@ -27,39 +27,45 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one a file. The ch
 
 ## Results
 
-Figures from the whole `signoff run signoff/pumla.toml` on a clone of the closing commit (2026-12-24, 8 cores, SIGNOFF OPEN with every failing row in `signoff/pending`), and the vga row from `signoff run signoff/vga.toml` in the `.ci/run` on a clean clone of 0cae42d, whose VGA core is unchanged. The channel rows simulate the extracted VGA core with every other block from its schematic ("extracted core" below). The vga row simulates the extracted core alone.
+Figures from the whole `signoff run signoff/pumla.toml` in the `.ci/run` on a clean clone of commit 0826b4e (2026-12-24, 8 cores, empty HOME, SIGNOFF OPEN with every failing row in `signoff/pending`), and the vga row from `signoff run signoff/vga.toml` in the `.ci/run` on a clean clone of 0cae42d, whose VGA core is unchanged. The channel rows simulate the extracted VGA core with every other block from its schematic ("extracted core" below). The vga row simulates the extracted core alone.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | law_exponent_typ (extracted core) | 0.22 to 0.28 at tt | 0.255 | 0.254 | 0.313 | met |
 | law_error (extracted core) | at most 1 dB | 0.19 | 0.25 | 0.52 | met |
-| output_change (extracted core) | 8 to 12 dB | 10.29 | 10.30 | 12.70 | pending |
-| step_ratio_spread (extracted core) | at most 1 dB | 0.058 | 0.108 | 0.144 | met |
-| step_dip (extracted core) | at most 1 dB | 0.023 | 0.019 | 0.386 | met |
-| attack_time_constant (63 % of the rise of iED, 31.6 to 100 mVpk step, loop open at forced 1x; extracted core) | 1 to 5 ms | 3.74 | 4.22 | 2.85 | met |
-| thd_100mv (extracted core) | at most -40 dBc | -43.00 | -38.92 | -32.29 | pending |
-| input_noise (extracted core) | at most 30 uVrms | 24.2 | 25.8 | 27.7 | met |
-| gain_step_6db, 30 samples (extracted core) | 5 to 7 dB at 3 sigma | 5.64 to 6.26 | 5.65 to 6.36 | 5.56 to 6.07 | met, one ff_hot sample from a fallback point |
-| gain_step_12db, 30 samples (extracted core) | 11 to 13 dB at 3 sigma | 11.65 to 12.19 | 11.71 to 12.32 | 11.44 to 11.94 | met, one ff_hot sample from a fallback point |
-| gain_step_18db, 30 samples (extracted core) | 17 to 19 dB at 3 sigma | 17.54 to 18.26 | 17.61 to 18.45 | 17.21 to 17.98 | met, one ff_hot sample from a fallback point |
-| supply_current (at 1 mVpk input; extracted core) | at most 12 uA at tt | 5.44 | | | met |
-| vga_feedback_margin (extracted core) | at least 60 deg | 100.6, 88.5 | 117.0, 88.7 | 92.7, 88.7 | met |
-| controller_feedback_margin (schematic) | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
-| servo_margin (extracted core) | at least 60 deg | 132.1, 151.0 | 133.2, 158.5 | 130.5, 141.7 | met |
+| output_change (extracted core) | 8 to 12 dB | 10.29 | 10.30 | 12.69 | pending |
+| step_ratio_spread (extracted core) | at most 1 dB | 0.055 | 0.105 | 0.145 | met |
+| step_dip (extracted core) | at most 1 dB | 0.026 | 0.020 | 0.384 | met |
+| attack_time_constant (63 % of the rise of iED, 31.6 to 100 mVpk step, loop open at forced 1x; extracted core) | 1 to 5 ms | 3.71 | 4.22 | 2.85 | met |
+| thd_100mv (extracted core) | at most -40 dBc | -42.99 | -38.93 | -32.29 | pending |
+| input_noise (extracted core) | at most 30 uVrms | 24.0 | 24.1 | 27.2 | met |
+| gain_step_6db, 30 samples (extracted core) | 5 to 7 dB at 3 sigma | 5.69 to 6.27 | 5.71 to 6.36 | 5.59 to 6.08 | met |
+| gain_step_12db, 30 samples (extracted core) | 11 to 13 dB at 3 sigma | 11.62 to 12.27 | 11.68 to 12.41 | 11.43 to 11.98 | met |
+| gain_step_18db, 30 samples (extracted core) | 17 to 19 dB at 3 sigma | 17.57 to 18.25 | 17.65 to 18.43 | 17.31 to 17.87 | met |
+| supply_current (at 1 mVpk input; extracted core) | at most 12 uA at tt | 6.53 | | | met |
+| vga_feedback_margin (extracted core) | at least 60 deg | 100.2, 88.5 | 112.2, 88.7 | 93.2, 88.7 | met |
+| controller_feedback_margin (schematic) | at least 60 deg | 90.0, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
+| exp_driver_margin (project, schematic) | at least 45 deg | 62.3 | 66.9 | 58.4 | met |
+| ref_driver_margin (project, schematic) | at least 45 deg | 64.6 | 67.7 | 61.8 | met |
+| clamp_loop_margin (project, schematic) | at least 45 deg | 75.0 | 71.8 | 78.3 | met |
+| reference_loop_margin (project, schematic) | at least 45 deg | 77.5 | 74.3 | 78.8 | met |
+| controller_loops_gain_margin (project, schematic) | at least 10 dB | 17.1 | 17.6 | 14.3 | met |
+| quiet_ig_ripple (project, extracted core) | at most 1 % | 0.00005 | 0.0007 | 0.0002 | met |
+| servo_margin (extracted core) | at least 60 deg | 132.2, 151.1 | 134.1, 158.5 | 130.1, 141.7 | met |
 | reference_startup (schematic) | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
-| controller_alpha (project, schematic) | 2.57 to 3.55 | 2.971 | 2.978 | 2.782 | met |
-| model_agreement (model against extracted core) | at most 1 dB | 0.13 to 0.36 over the three corners | | | met |
-| sequence_in_circuit (RTL in d_cosim, extracted core) | at most 1 dB | 0.19 | 0.07 | 0.51 | met |
+| controller_alpha (project, schematic) | 2.57 to 3.55 | 2.971 | 2.978 | 2.768 | met |
+| model_agreement (model against extracted core) | at most 1 dB | 0.23 | 0.14 | 0.36 | met |
+| sequence_in_circuit (RTL in d_cosim, extracted core) | at most 1 dB | 0.19 | 0.08 | 0.51 | met |
 | sequencer_bench (RTL with the model, Icarus) | 0 failures | 0 | | | met |
 | sequencer_reset (RTL, Icarus) | 0 unknown outputs | 0 | | | met |
 | sequencer_route (stock OpenROAD flow) | 0 violations | 0 | | | met |
 | sequencer_setup_slack, sequencer_hold_slack (5 % derate) | at least 0 ns | 77.15 (slow), 0.133 (fast) | | | met |
 | release_time (project, schematic) | 50 to 200 ms | 100.8 | 133.7 | 60.5 | met |
-| output_offset (project, 30 samples, extracted core) | within 40 mV at tt | -14.0 to 7.8 | | | met |
+| output_offset (project, 30 samples, extracted core) | within 40 mV at tt | -14.7 to 7.6 | | | met, one sample from a fallback point |
 | vga_thd_100mv (core alone, extracted, run at 0cae42d) | at most -40 dBc | -48.8 | -45.3 | -44.2 | met |
 | dynamic_range (stretch row, extracted core) | at least 70 dB | not measured | not measured | not measured | note |
 
-The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. With the peak detector's preset and its release bias built without series stacks, every gain-step sample at tt and ss_cold now converges. At ff_hot sample 11 still falls back to ngspice's transient operating point in the 8x state; its steps lie inside the rows, and the part stays listed as peak-detector-precharge. The step bench also prints the envelope 4 ms after the step (tail): +0.22, +0.37 and +0.62 dB at 2, 6 and 20 mVpk at tt, +0.31 to +0.60 dB at ss_cold and +0.02 to +0.32 dB at ff_hot. The node that holds it is the rectifier's signal gate, whose gate stack the overshoot pumps (design review R6). Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). The supply current is the mean at 1 mVpk input. With no input the gain sits at its clamp, and the channel draws more supply current than at 1 mVpk. The thd, dr and law benches read settled windows and fail when the output still moves by more than 0.1 dB within one. The dr bench gave no figure at any corner, because its 400 mVpk window still moved by more than 0.1 dB (0.133 dB at tt in the closing run). In the 0cae42d run its 100 and 200 mVpk windows read -43.4 and -22.4 dBc at tt, -39.9 and -20.2 dBc at ss_cold and -32.4 and -24.1 dBc at ff_hot, so the largest input within -40 dBc lies near 112 mVpk at tt (about 70 dB over 24.2 uVrms, interpolated by hand from that run's records), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The 3-sigma ranges are the sample mean plus and minus three standard deviations of the 30 samples. Every operating point of the gainsteps bench converged, 360 of 360 over the samples, corners and states. In the offset bench, tt sample 23 found no operating point at the clamp and read -14.7 mV from ngspice's transient fallback, which is listed as channel-offset-op; every other sample converged. Mismatch draws follow the order of the devices in the netlist, so a sample number names other draws after a change of any block. The step bench also prints the envelope 4 ms after the step (tail): +0.23, +0.37 and +0.62 dB at 2, 6 and 20 mVpk at tt, +0.31 to +0.60 dB at ss_cold and +0.02 to +0.32 dB at ff_hot. The node that holds it is the rectifier's signal gate, whose gate stack the overshoot pumps (design review R6). Margins are given at the clamp and at forced 1x (VGA and servo), and at iED of 0.4, 1 and 3 times IEDREF (controller). The supply current is the mean at 1 mVpk input. With no input the gain sits at its clamp, and the channel draws more supply current than at 1 mVpk. The controller's driver, clamp and reference-loop margins are the smallest over iED of 0, 0.4, 1 and 3 times IEDREF (the clamp loop at 0 alone), each loop opened with the others closed. The quiet row runs the closed channel with no input for 3 ms from its operating point and reads the ripple of I_G. Run once outside CI at ff with 1.32 V and 0 C, ss with 1.08 V and 70 C and tt with 1.08 V and 70 C, the ripple stayed at or below 0.0003 %, the controller's margins at or above 58.7 deg and 15.4 dB, and input_noise read 22.9, 28.5 and 25.8 uVrms (extracted core, doc/controller.md). The drivers' output stages draw about 1 uA of the supply current. The thd, dr and law benches read settled windows and fail when the output still moves by more than 0.1 dB within one. The dr bench gave no figure at any corner, because its 400 mVpk window still moved by more than 0.1 dB (0.133 dB at tt in the closing run). In the 0cae42d run its 100 and 200 mVpk windows read -43.4 and -22.4 dBc at tt, -39.9 and -20.2 dBc at ss_cold and -32.4 and -24.1 dBc at ff_hot, so the largest input within -40 dBc lies near 112 mVpk at tt (about 70 dB over 24.2 uVrms, interpolated by hand from that run's records), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot. The channel's run ends SIGNOFF OPEN, with every failing row in `signoff/pending`, and the VGA core's run ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 The model's parameters at each corner, its long records and the planted fault that moves alpha are in `doc/model.md`, and the datasheet for an integrator is `doc/datasheet.md` with its plots (`make plots`, `tools/plots.py`). The second cut of the VGA and servo is described in `doc/plan-changes.md`, with the distortion in `doc/thd-decomposition.md` and the noise by network in `doc/noise-split.md`.
 

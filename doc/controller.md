@@ -116,6 +116,6 @@ Random offsets do not cancel. K moves with the sum of the input-referred offsets
 ## Not yet done
 
 - Of the crossed corners, ff at 0 C, ss at 70 C and tt at 1.08 V and 70 C were run with ctl_loops, quiet and noise. The others (ff at 1.08 V, ss at 1.32 V, passives against transistors) were not run on the present controller.
-- quiet and ctl_loops run without mismatch. Four mismatch samples of the first cut oscillated at tt; the present drivers have not been run over samples.
+- quiet and ctl_loops run without mismatch in CI. Ten mismatch samples at tt were run once, outside CI, on a copy of the tree whose configuration gave those rows samples (`signoff sim signoff/pumla.toml quiet ctl_loops --corner tt --samples 10`): the ripple of I_G stayed at or below 0.0008 %, the phase margins at or above 61.1 (exp driver), 63.9 (reference driver), 73.4 (clamp) and 76.4 deg (reference loop), and the gain margins at or above 16.4 dB. No other corner was run over samples.
 - The IED node sits at 0.49 V at ss_cold (0.45 V at 30 nA), below the 0.6 V given in the interface table, and at 1.08 V at ff_hot, above its 0.95 V. The detector's NMOS output must work over that span.
 - The bench's IG load is a plain diode. The test mux's steering switch and the VGA's diode are not in the bench.

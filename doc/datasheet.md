@@ -92,41 +92,49 @@ The figures come from three runs. Only a run whose last line is SIGNOFF PASS is 
 
 | run | command | sources | last line |
 |---|---|---|---|
-| channel | the whole `signoff run signoff/pumla.toml` | clone of commit 7d6225c | SIGNOFF OPEN |
+| channel | the whole `signoff run signoff/pumla.toml`, run by `.ci/run` | clean clone of commit 0826b4e | SIGNOFF OPEN |
 | core | the whole `signoff run signoff/vga.toml`, run by `.ci/run` | clean clone of commit 0cae42d | SIGNOFF PASS |
 | model | `make model-records` (the model bench at each corner, then the long model records) | commit 0413abb | single benches, not a sign-off |
 
-The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). Every gain-step sample converged at tt and ss_cold. At ff_hot sample 11 found no operating point in the 8x state and read ngspice's transient fallback. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
+The channel run simulates the extracted VGA core with every other block from its schematic ("extracted core" below). Every gain-step sample converged at every corner. In the offset bench, tt sample 23 found no operating point at the clamp and read ngspice's transient fallback. The run ends SIGNOFF OPEN, and the channel is not signed off. The core run simulates the extracted VGA core alone and ends SIGNOFF PASS.
 
 | row | run | view | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | law_exponent_typ | channel | extracted core | 0.22 to 0.28 at tt | 0.255 | 0.254 | 0.313 | met (judged at tt only) |
 | law_error | channel | extracted core | at most 1 dB | 0.19 | 0.25 | 0.52 | met |
-| output_change | channel | extracted core | 8 to 12 dB | 10.29 | 10.30 | 12.70 | not met at ff_hot |
-| step_ratio_spread | channel | extracted core | at most 1 dB | 0.058 | 0.108 | 0.144 | met |
-| step_dip | channel | extracted core | at most 1 dB | 0.023 | 0.019 | 0.386 | met |
-| attack_time_constant (63 % of the rise of iED, 31.6 to 100 mVpk step, loop open at forced 1x) | channel | extracted core | 1 to 5 ms | 3.74 | 4.22 | 2.85 | met |
-| thd_100mv | channel | extracted core | at most -40 dBc | -43.00 | -38.92 | -32.29 | not met at ss_cold and ff_hot |
-| input_noise | channel | extracted core | at most 30 uVrms | 24.2 | 25.8 | 27.7 | met |
-| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.64 to 6.26 | 5.65 to 6.36 | 5.56 to 6.07 | met |
-| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.65 to 12.19 | 11.71 to 12.32 | 11.44 to 11.94 | met |
-| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.54 to 18.26 | 17.61 to 18.45 | 17.21 to 17.98 | met |
-| supply_current (at 1 mVpk input) | channel | extracted core | at most 12 uA at tt | 5.44 uA | | | met |
-| vga_feedback_margin | channel | extracted core | at least 60 deg | 100.6, 88.5 | 117.0, 88.7 | 92.7, 88.7 | met |
-| controller_feedback_margin | channel | schematic | at least 60 deg | 89.9, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
-| servo_margin | channel | extracted core | at least 60 deg | 132.1, 151.0 | 133.2, 158.5 | 130.5, 141.7 | met |
+| output_change | channel | extracted core | 8 to 12 dB | 10.29 | 10.30 | 12.69 | not met at ff_hot |
+| step_ratio_spread | channel | extracted core | at most 1 dB | 0.055 | 0.105 | 0.145 | met |
+| step_dip | channel | extracted core | at most 1 dB | 0.026 | 0.020 | 0.384 | met |
+| attack_time_constant (63 % of the rise of iED, 31.6 to 100 mVpk step, loop open at forced 1x) | channel | extracted core | 1 to 5 ms | 3.71 | 4.22 | 2.85 | met |
+| thd_100mv | channel | extracted core | at most -40 dBc | -42.99 | -38.93 | -32.29 | not met at ss_cold and ff_hot |
+| input_noise | channel | extracted core | at most 30 uVrms | 24.0 | 24.1 | 27.2 | met |
+| gain_step_6db, 30 samples | channel | extracted core | 5 to 7 dB at 3 sigma | 5.69 to 6.27 | 5.71 to 6.36 | 5.59 to 6.08 | met |
+| gain_step_12db, 30 samples | channel | extracted core | 11 to 13 dB at 3 sigma | 11.62 to 12.27 | 11.68 to 12.41 | 11.43 to 11.98 | met |
+| gain_step_18db, 30 samples | channel | extracted core | 17 to 19 dB at 3 sigma | 17.57 to 18.25 | 17.65 to 18.43 | 17.31 to 17.87 | met |
+| supply_current (at 1 mVpk input) | channel | extracted core | at most 12 uA at tt | 6.53 uA | | | met |
+| vga_feedback_margin | channel | extracted core | at least 60 deg | 100.2, 88.5 | 112.2, 88.7 | 93.2, 88.7 | met |
+| controller_feedback_margin | channel | schematic | at least 60 deg | 90.0, 90.3, 90.9 | 90.1, 90.3, 90.9 | 90.5, 91.1, 95.8 | met |
+| exp_driver_margin (project row) | channel | schematic | at least 45 deg | 62.3 | 66.9 | 58.4 | met |
+| ref_driver_margin (project row) | channel | schematic | at least 45 deg | 64.6 | 67.7 | 61.8 | met |
+| clamp_loop_margin (project row) | channel | schematic | at least 45 deg | 75.0 | 71.8 | 78.3 | met |
+| reference_loop_margin (project row) | channel | schematic | at least 45 deg | 77.5 | 74.3 | 78.8 | met |
+| controller_loops_gain_margin (project row) | channel | schematic | at least 10 dB | 17.1 | 17.6 | 14.3 | met |
+| quiet_ig_ripple (project row) | channel | extracted core | at most 1 % | 0.00005 | 0.0007 | 0.0002 | met |
+| servo_margin | channel | extracted core | at least 60 deg | 132.2, 151.1 | 134.1, 158.5 | 130.1, 141.7 | met |
 | reference_startup | channel | schematic | 25 to 100 nA | 61.4 | 48.1 | 82.3 | met |
 | release_time (project row) | channel | schematic | 50 to 200 ms | 100.8 | 133.7 | 60.5 | met |
-| output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -14.0 to 7.8 mV | | | met |
-| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -43.00 | -38.92 | -32.29 | not met at any corner |
+| output_offset (project row), 30 samples | channel | extracted core | within 40 mV at tt | -14.7 to 7.6 mV | | | met, one sample from a fallback point |
+| thd_100mv_stretch | channel | extracted core | at most -46 dBc (stretch) | -42.99 | -38.93 | -32.29 | not met at any corner |
 | dynamic_range | channel | extracted core | at least 70 dB (stretch) | not measured | not measured | not measured | see below |
 | vga_thd_100mv, core alone | core | extracted | at most -40 dBc | -48.8 | -45.3 | -44.2 | met |
 
 - The 3-sigma ranges are the sample mean plus and minus three standard deviations of 30 mismatch samples.
 - VGA and servo margins are given at the clamp and at forced 1x. Controller margins are given at iED of 0.4, 1 and 3 times IEDRef.
+- The controller's gate drivers, clamp loop and reference loop are each opened with the other loops closed, at iED of 0 (the clamp with no input), 0.4, 1 and 3 times IEDRef, and the rows give the smallest margin. The quiet row runs the closed channel with no input for 3 ms from its operating point, with steps of at most 0.2 us, and gives the peak-to-peak ripple of I_G over its mean in the last 0.5 ms.
+- At the crossed corners ff with 1.32 V and 0 C, ss with 1.08 V and 70 C and tt with 1.08 V and 70 C, run once outside CI (`signoff sim` with `--at`), the quiet ripple stayed at or below 0.0003 %, the controller's margins at or above 58.7 deg and 15.4 dB, and the input noise read 22.9, 28.5 and 25.8 uVrms (extracted core).
 - The supply current is the mean at 1 mVpk input. With no input the gain sits at its clamp, and the channel draws more supply current than at 1 mVpk.
 - Stretch rows gate nothing. The dynamic-range bench gave no figure, because its 400 mVpk window still moved by more than 0.1 dB (0.133 dB at tt). In the channel run at 0cae42d its 100 and 200 mVpk windows put the largest input within -40 dBc near 112 mVpk at tt (about 70 dB over the input noise), near 100 mVpk at ss_cold and below 100 mVpk at ff_hot.
-- At ff_hot gain-step sample 11 reads its 8x state from ngspice's transient fallback, because that state found no operating point. Its steps lie inside the rows, but a figure from a fallback point is not a measurement.
+- In the offset bench tt sample 23 reads its clamp state (-14.7 mV) from ngspice's transient fallback, because that state found no operating point. It lies inside the row, but a figure from a fallback point is not a measurement.
 - The attack time constant holds for the step named in its row. On a tone the attack acts only near the peaks of the rectified current, so a smaller step or a lower level gives a longer 63 % time.
 
 The rows that are not met stay open with their reasons and recorded attempts:
@@ -140,18 +148,18 @@ The sequencer rows come from the same channel run.
 |---|---|---|---|---|---|
 | sequencer_bench | channel | RTL driving the real-number model, Icarus | 0 failures | 0 | met |
 | sequencer_reset | channel | RTL, Icarus | 0 unknown outputs | 0 | met |
-| sequence_in_circuit | channel | RTL in d_cosim driving the transistor channel, extracted core | at most 1 dB | 0.19, 0.07 and 0.51 dB at tt, ss_cold and ff_hot | met |
+| sequence_in_circuit | channel | RTL in d_cosim driving the transistor channel, extracted core | at most 1 dB | 0.19, 0.08 and 0.51 dB at tt, ss_cold and ff_hot | met |
 | sequencer_route | channel | routed layout | 0 violations | 0 | met |
 | sequencer_setup_slack | channel | routed layout, 5 % derate | at least 0 ns | 77.15 ns at the slow corner | met |
 | sequencer_hold_slack | channel | routed layout, 5 % derate | at least 0 ns | 0.133 ns at the fast corner | met |
 
 ## Model agreement
 
-The real-number model (`model/pumla_model.sv`) takes its parameters from block simulations at each corner and runs the law bench's records beside the transistor channel. Its settled levels agree within 1 dB at 2, 10 and 50 mVpk (model bench in the channel run at 0cae42d, transistors with the extracted core of the second cut). The parameters in the second table are from `make model-records` at 0413abb, on the first cut's cells. The model bench in the run at 0cae42d gave the same alpha and release time (3.014, 3.006 and 2.960; 188.8, 241.2 and 140.2 ms), and `make model-records` was not run again for the VGA's second cut.
+The real-number model (`model/pumla_model.sv`) takes its parameters from block simulations at each corner and runs the law bench's records beside the transistor channel. Its settled levels agree within 1 dB at 2, 10 and 50 mVpk (model bench in the channel run at 0826b4e, transistors with the extracted core of the second cut). The parameters in the second table are from `make model-records` at 0413abb, on the first cut's cells. The model bench in the run at 0cae42d gave the same alpha and release time (3.014, 3.006 and 2.960; 188.8, 241.2 and 140.2 ms), and `make model-records` was not run again for the VGA's second cut.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| model_agreement | at most 1 dB | 0.25 | 0.12 | 0.37 | met |
+| model_agreement | at most 1 dB | 0.23 | 0.14 | 0.36 | met |
 
 | model parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -14,7 +14,7 @@ equations, as in the failure note channel-operating-point. A `.nodeset`, itl1 = 
 abstol = 1e-14, 100 gmin steps and a 500 ms transient operating point (optran, which stopped with
 "timestep too small") did not make a failing sample converge.
 
-Open: the row stays pending with this reason, as a figure from a fallback point is not met. The
-peak detector's preset (pending item peak-detector-precharge) met the same failure.
+Status: with the peak detector's preset and, later, the controller's second drivers, every gainsteps
+state converged in the `.ci/run` at 0826b4e (360 of 360 over samples, corners and states).
 
 The trace of where the iteration stops, the change to the detector's release bias and the count after it are in the failure note det-pd-release-bias-op.
