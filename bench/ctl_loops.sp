@@ -7,24 +7,9 @@ PUMLA controller loops: the two gate drivers, the clamp and the reference loop, 
 * The clamp loop is open below the clamp, so it is run at the clamp alone. Each sweep is written
 * as loop_<name>_<iED in % of IEDREF>.txt for the post's margins.
 .param brk=1 ied_ratio=0
+.include bench/loop_fixture.spice
 VDD vdd 0 {vdd}
 VINJ inj 0 dc 0 ac 1
-
-.subckt loop_break out fb inj
-LB out fb 1T
-CB fb inj 1T
-.ends loop_break
-
-* Bias block with diode loads on the outputs that the controller does not take
-.subckt loops_bias vdd iagc iedref ibc
-XB vdd 0 pre vcm iref2 iagc iedref ibv ibs ibr ibp ibc ibm bias
-XL1 iref2 iref2 0 0 sg13_lv_nmos w=2u l=8u
-XL2 ibv ibv 0 0 sg13_lv_nmos w=2u l=8u
-XL3 ibs ibs 0 0 sg13_lv_nmos w=2u l=8u
-XL4 ibr ibr 0 0 sg13_lv_nmos w=2u l=8u
-XL5 ibp ibp 0 0 sg13_lv_nmos w=2u l=8u
-XL6 ibm ibm 0 0 sg13_lv_nmos w=2u l=8u
-.ends loops_bias
 
 VMR iedref iedref_b 0
 BIED ied 0 i = {ied_ratio} * i(VMR)
@@ -33,19 +18,19 @@ XBR lo lf inj loop_break
 
 .if (brk == 1)
 * EXP GATE DRIVER, OPENED AT THE GATE OF XMQ2
-XB vdd iagc iedref_b ibc loops_bias
+XB vdd iagc iedref_b ibc loop_bias
 XC vdd 0 ied iedref iagc ibc ig vb vb lo lf rys rys pc pc iagc controller
 .elseif (brk == 2)
 * REFERENCE GATE DRIVER, OPENED AT THE GATE OF XMRQ2
-XB vdd iagc iedref_b ibc loops_bias
+XB vdd iagc iedref_b ibc loop_bias
 XC vdd 0 ied iedref iagc ibc ig vb vb ys ys lo lf pc pc iagc controller
 .elseif (brk == 3)
 * CLAMP LOOP, OPENED AT THE GATE OF XMEC
-XB vdd iagc iedref_b ibc loops_bias
+XB vdd iagc iedref_b ibc loop_bias
 XC vdd 0 ied iedref iagc ibc ig vb vb ys ys rys rys lo lf iagc controller
 .else
 * REFERENCE LOOP, OPENED WHERE IAGCREF ENTERS THE REPLICA CHAIN
-XB vdd lo iedref_b ibc loops_bias
+XB vdd lo iedref_b ibc loop_bias
 XC vdd 0 ied iedref lo ibc ig vb vb ys ys rys rys pc pc lf controller
 .endif
 

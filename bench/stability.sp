@@ -1,5 +1,6 @@
 PUMLA stability: loop gains of Gm2 at VOUT, the offset servo and the controller's G2
 .include circuit/pumla_channel.spice
+.include bench/loop_fixture.spice
 * Each loop is opened at its own port by a 1 TH choke that carries the bias and a 1 TF capacitor
 * that injects the test signal. The deck holds one circuit at a time (loop = 1, 2 or 3), so each
 * state gets an operating point of its own circuit: the clamp with no tone and the forced 1x state
@@ -11,43 +12,28 @@ VTE ten 0 {ten * vdd}
 VG0 g0 0 {g0 * vdd}
 VOFF off 0 0
 VSIG sig 0 dc 0 ac 1
-.subckt stab_break out fb sig
-LB out fb 1T
-CB fb sig 1T
-.ends stab_break
-
-* Bias block with diode loads on the outputs that the controller does not take
-.subckt stab_bias vdd iagc iedref ibc
-XB vdd 0 pre vcm iref2 iagc iedref ibv ibs ibr ibp ibc ibm bias
-XL1 iref2 iref2 0 0 sg13_lv_nmos w=2u l=8u
-XL2 ibv ibv 0 0 sg13_lv_nmos w=2u l=8u
-XL3 ibs ibs 0 0 sg13_lv_nmos w=2u l=8u
-XL4 ibr ibr 0 0 sg13_lv_nmos w=2u l=8u
-XL5 ibp ibp 0 0 sg13_lv_nmos w=2u l=8u
-XL6 ibm ibm 0 0 sg13_lv_nmos w=2u l=8u
-.ends stab_bias
 
 .if (loop == 1)
 * VGA FEEDBACK LOOP
 RS 0 vin 10k
 X1 vdd 0 vin o f o vb vb vcm at ten g0 off off off off off pumla_core
-XB o f sig stab_break
+XB o f sig loop_break
 CL o 0 1p
 CA at 0 2p
 .elseif (loop == 2)
 * SERVO LOOP
 RS 0 vin 10k
 X1 vdd 0 vin o o f vb vb vcm at ten g0 off off off off off pumla_core
-XB o f sig stab_break
+XB o f sig loop_break
 CL o 0 1p
 CA at 0 2p
 .else
 * CONTROLLER LOOP
 * The controller alone, fed by the real bias block.
-XB vdd iagc iedref ibc stab_bias
+XB vdd iagc iedref ibc loop_bias
 * iED is a multiple of a second bias block's IEDREF, so the states sit at the same place in the
 * law at every corner. 3 nA fixed was past the clamp at ff_hot, where IEDREF is 14 nA.
-XB2 vdd ia2 ie2 ib2c stab_bias
+XB2 vdd ia2 ie2 ib2c loop_bias
 XM6 ib2c ib2c 0 0 sg13_lv_nmos w=2u l=8u
 XM8 ia2 ia2 vdd vdd sg13_lv_pmos w=2u l=8u
 XRD ie2 ie2 vdd vdd sg13_lv_pmos w=2u l=8u
@@ -56,7 +42,7 @@ XRN rn rn 0 0 sg13_lv_nmos w=2u l=8u
 XRO ied rn 0 0 sg13_lv_nmos w=2u l=8u
 XC vdd 0 ied iedref iagc ibc ig o f ys ys rys rys pc pc iagc controller
 XG ig ig 0 0 sg13_lv_nmos w=8u l=2u
-XBR o f sig stab_break
+XBR o f sig loop_break
 .endif
 
 .control

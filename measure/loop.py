@@ -37,9 +37,8 @@ def margins(frequency, gain_db, phase_deg):
         share = -gain_db[index] / (gain_db[index + 1] - gain_db[index])
         step = wrapped(phase[index + 1] - phase[index])
         phase_margins.append(180.0 - abs(wrapped(phase[index] + share * step)))
+        unity = frequency[index] + share * (frequency[index + 1] - frequency[index])
     last = crossings[-1]
-    unity = frequency[last] + (frequency[last + 1] - frequency[last]) * (
-        -gain_db[last] / (gain_db[last + 1] - gain_db[last]))
 
     # GAIN MARGIN ABOVE THE LAST CROSSING
     # The wrapped phase jumps from +180 to -180 there, so a sign change between two points both

@@ -174,7 +174,7 @@ def report_loops(arguments):
             raise MeasureError(f"--expect entry {entry!r} is not NAME:COUNT")
         if len(found.get(name, {})) != int(count):
             raise MeasureError(f"{len(found.get(name, {}))} sweeps of loop {name}, expected {count}")
-    worst_gain_margin = None
+    every_gain_margin = []
     for name, states in found.items():
         phase_margins, gain_margins = [], []
         for state, path in sorted(states.items(), key=lambda item: int(item[0])):
@@ -187,10 +187,10 @@ def report_loops(arguments):
             gain_margins.append(gain_margin)
         print(f"{name}_pm_deg = {min(phase_margins):.2f}")
         print(f"{name}_gm_db = {min(gain_margins):.2f}")
-        worst_gain_margin = min(gain_margins + [worst_gain_margin] * (worst_gain_margin is not None))
-    if worst_gain_margin is None:
+        every_gain_margin += gain_margins
+    if not every_gain_margin:
         raise MeasureError("no loop_<name>_<state>.txt sweep in the run folder")
-    print(f"loops_gm_db = {worst_gain_margin:.2f}")
+    print(f"loops_gm_db = {min(every_gain_margin):.2f}")
 
 
 def report_sequence(arguments):
